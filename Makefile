@@ -1,0 +1,35 @@
+# SIKOR build: schematic netlists, the modulator for d_cosim, the RTL bench
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists schematics cosim rtl test clean
+
+all: netlists cosim rtl
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+schematics:
+	$(PYTHON) xschem/generate/oscillator.py
+	$(PYTHON) xschem/generate/divider.py
+	$(PYTHON) xschem/generate/pump.py
+	$(PYTHON) xschem/generate/reference.py
+	$(PYTHON) xschem/generate/output.py
+
+-include rtl/rtl.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
