@@ -19,7 +19,7 @@ CHANNEL_HZ = (24 + INT25 + FRAC / 4096) / COMPARE
 # RUN
 OPERATING_POINT = 1.25e-9           # offset 0.25 Icp gated at 50 %
 PHASE_ERROR = 1.0e-9                # divider edge this much later than the operating point
-SETTLED_FOR = 3.0e-6                # run length after the PFD is released
+SETTLED_FOR = 2.2e-6                # run length after the PFD is released
 FINAL_WINDOW = 1.0e-6
 STEPS_PER_CYCLE = 50
 START_RUN = 120e-9                  # past the PFD release and two divider edges
@@ -153,8 +153,16 @@ def reference_delay(divider_edges, compared, target):
     return float(candidates[0])
 
 
+WHOLE_CORNERS = ("tt",)             # corners where the whole transistor loop runs
+
+
 def main():
     started = clock.time()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner not in WHOLE_CORNERS:
+        raise waves.MeasurementError(
+            f"the whole transistor loop runs at {', '.join(WHOLE_CORNERS)} only: at {corner} it would take "
+            "over 30 minutes, and the two-run scheme that serves there is not built yet")
     header, netlist, folder = corner_files()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vcc = float(os.environ.get("SIGNOFF_VCC", "1.5"))

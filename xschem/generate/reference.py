@@ -1,6 +1,11 @@
 from writer import ReferenceSheet
 
 
+def keeper(s, a, y, rail, note=None):
+    s.nmos(y, a, "VSS", "1u", note)
+    s.pmos(y, a, rail, "3u")
+
+
 def refdiv2():
     s = ReferenceSheet("refdiv2", [("REFIN", "in"), ("EN", "in"), ("PS0", "in"), ("PS1", "in"),
                                    ("PH0", "out"), ("PH90", "out"), ("PH180", "out"), ("PH270", "out"),
@@ -19,64 +24,50 @@ def refdiv2():
     s.pmos("VM", "VM", "VDD", "8u")
     s.capacitor("VM", "VSS", "10e-6", "10e-6", note="replica decoupling")
     s.inv("XR", "YR", "4u", "8u", note="receiver")
-    s.pmos("ZP", "YR", "VDD", "3.8u", note="Schmitt: about 0.1 V each side, holds ZR when REFIN is idle")
-    s.pmos("ZR", "YR", "ZP", "3.8u")
-    s.nmos("ZR", "YR", "ZN", "2.2u")
+    s.pmos("ZP", "YR", "VDD", "3.8u", note="Schmitt: about 0.1 V each side, holds R when REFIN is idle")
+    s.pmos("R", "YR", "ZP", "3.8u")
+    s.nmos("R", "YR", "ZN", "2.2u")
     s.nmos("ZN", "YR", "VSS", "2.2u")
-    s.pmos("VSS", "ZR", "ZP", "1u")
-    s.nmos("VDD", "ZR", "ZN", "1u")
-    s.nand2("ZR", "EN", "RB", "6u", "6u", note="stops the divider while EN low")
-    s.inv("RB", "R", "8u", "10u", note="R and RB each drive four transmission gates")
-    s.wire_loads(("XR", "2f"), ("VM", "2f"), ("YR", "1f"), ("ZR", "1f"), ("RB", "3f"), ("R", "3f"))
+    s.pmos("VSS", "R", "ZP", "1u")
+    s.nmos("VDD", "R", "ZN", "1u")
+    s.inv("R", "RB", "4u", "8u", note="master clock")
+    s.inv("EN", "ENB", "1u", "2u")
+    s.wire_loads(("XR", "2f"), ("VM", "2f"), ("YR", "1f"), ("R", "3f"), ("RB", "3f"), ("ENB", "3f"))
 
-    s.section("MASTER LATCH", "Open while R is low. Both nodes are driven at once, so MA and MB switch "
-                              "together.")
-    s.tgate("DA", "MA", "RB", "R", "1u", "2u", note="data path: 4x the keeper")
-    s.tgate("DB", "MB", "RB", "R", "1u", "2u")
-    s.inv("MA", "MB", "0.3u", "0.5u", note="keeper pair")
-    s.inv("MB", "MA", "0.3u", "0.5u")
-    s.wire_loads(("MA", "2f"), ("MB", "2f"))
+    s.section("MASTER LATCH", "Cross-coupled pair set by an nmos stack while RB is high. The master takes "
+                              "the slave state and the slave takes the inverse of the master, so the pair toggles.")
+    s.nmos("PH90", "PH180", "MC", "6u", note="data: overpowers the 3 um keeper pmos")
+    s.nmos("PH270", "PH0", "MC", "6u")
+    s.nmos("MC", "RB", "VSS", "12u")
+    keeper(s, "PH270", "PH90", "MH", note="keeper")
+    keeper(s, "PH90", "PH270", "MH")
+    s.pmos("MH", "ENB", "VDD", "12u", note="EN low: pair unpowered, both sides pulled low")
+    s.nmos("PH90", "ENB", "VSS", "0.5u")
+    s.nmos("PH270", "ENB", "VSS", "0.5u")
+    s.wire_loads(("MC", "1f"), ("MH", "1f"), ("PH90", "3f"), ("PH270", "3f"))
 
-    s.section("SLAVE LATCH", "Open while R is high. The toggle feedback is crossed: SA takes MB and the "
-                             "master takes SA.")
-    s.inv("MA", "EA", "1u", "2u", note="buffers keep the latch nodes equally loaded")
-    s.inv("MB", "EB", "1u", "2u")
-    s.tgate("EA", "SA", "R", "RB", "1u", "2u")
-    s.tgate("EB", "SB", "R", "RB", "1u", "2u")
-    s.inv("SA", "SB", "0.3u", "0.5u")
-    s.inv("SB", "SA", "0.3u", "0.5u")
-    s.inv("SA", "DB", "1u", "2u")
-    s.inv("SB", "DA", "1u", "2u")
-    s.wire_loads(("EA", "1f"), ("EB", "1f"), ("SA", "2f"), ("SB", "2f"), ("DA", "2f"), ("DB", "2f"))
+    s.section("SLAVE LATCH", "Same as the master, set while R is high.")
+    s.nmos("PH0", "PH90", "SC", "6u")
+    s.nmos("PH180", "PH270", "SC", "6u")
+    s.nmos("SC", "R", "VSS", "5u", note="narrow: delays the slave by the RB inverter")
+    keeper(s, "PH180", "PH0", "SH")
+    keeper(s, "PH0", "PH180", "SH")
+    s.pmos("SH", "ENB", "VDD", "12u")
+    s.nmos("PH0", "ENB", "VSS", "0.5u")
+    s.nmos("PH180", "ENB", "VSS", "0.5u")
+    s.wire_loads(("SC", "1f"), ("SH", "1f"), ("PH0", "3f"), ("PH180", "3f"))
 
-    s.section("PHASE OUTPUTS", "Every phase has the same gates and load, so the four delays match. EN low "
-                               "holds every output low.")
-    for node, phase in [("SA", "PH0"), ("MA", "PH90"), ("SB", "PH180"), ("MB", "PH270")]:
-        first = phase == "PH0"
-        s.nand2(node, "EN", f"{phase}B", "1u", "1.5u")
-        s.inv(f"{phase}B", f"{phase}C", "1u", "2u", note="feeds the mux, two stages to the port" if first else None)
-        s.inv(f"{phase}C", f"{phase}D", "0.5u", "1u", note="small on purpose, matches the mux delay" if first else None)
-        s.inv(f"{phase}D", phase, "2u", "4u", note="PH0: 15 fF, the others 10 fF" if first else None)
-        for net in (f"{phase}B", f"{phase}C", f"{phase}D"):
-            s.wire_load(net, "1f")
-        s.wire_load(phase, "3f")
-
-    s.section("PHASE SELECT", "An AND-OR mux from the PHxC nodes. With PS0 and PS1 static only one branch "
-                              "moves, so GATE has no glitch. GATE is two stages after PHxC like every "
-                              "phase port, so its edges line up with the selected phase.")
+    s.section("PHASE SELECT", "Transmission-gate tree on the latch nodes. PS0 picks the master or the "
+                              "slave and PS1 the polarity.")
     s.inv("PS0", "PS0B", "0.5u", "1u")
     s.inv("PS1", "PS1B", "0.5u", "1u")
-    s.nor2("PS1", "PS0", "SEL0", "0.5u", "1u")
-    s.nor2("PS1", "PS0B", "SEL90", "0.5u", "1u")
-    s.nor2("PS1B", "PS0", "SEL180", "0.5u", "1u")
-    s.nor2("PS1B", "PS0B", "SEL270", "0.5u", "1u")
-    for phase in ["0", "90", "180", "270"]:
-        s.nand2(f"PH{phase}C", f"SEL{phase}", f"N{phase}", "2u", "2u")
-        s.wire_load(f"N{phase}", "1f")
-    s.nand4(["N0", "N90", "N180", "N270"], "GATE", "4u", "3u", note="GATE: offset switch, about 10 fF")
-    s.wire_load("GATE", "3f")
-    for net in ["PS0B", "PS1B", "SEL0", "SEL90", "SEL180", "SEL270"]:
-        s.wire_load(net, "2f")
+    s.tgate("PH0", "LO", "PS0B", "PS0", "2u", "4u", note="GATE: offset switch, about 10 fF")
+    s.tgate("PH90", "LO", "PS0", "PS0B", "2u", "4u")
+    s.tgate("PH180", "HI", "PS0B", "PS0", "2u", "4u")
+    s.tgate("PH270", "HI", "PS0", "PS0B", "2u", "4u")
+    s.tgate("LO", "GATE", "PS1B", "PS1", "2u", "4u")
+    s.tgate("HI", "GATE", "PS1", "PS1B", "2u", "4u")
+    s.wire_loads(("PS0B", "2f"), ("PS1B", "2f"), ("LO", "1f"), ("HI", "1f"), ("GATE", "3f"))
 
     s.write(__file__)
 
