@@ -19,8 +19,9 @@ CHANNEL_HZ = (24 + INT25 + FRAC / 4096) / COMPARE
 # RUN
 OPERATING_POINT = 1.25e-9           # offset 0.25 Icp gated at 50 %
 PHASE_ERROR = 1.0e-9                # divider edge this much later than the operating point
-SETTLED_FOR = 2.2e-6                # run length after the PFD is released
-FINAL_WINDOW = 1.0e-6
+SETTLED_FOR = 1.6e-6                # run length after the PFD is released
+FINAL_WINDOW = 1.0e-6               # channel and power
+LOCKED_WINDOW = 0.5e-6              # final value of the edge error
 STEPS_PER_CYCLE = 50
 START_RUN = 120e-9                  # past the PFD release and two divider edges
 TRIM = 8
@@ -119,7 +120,8 @@ def deck(header, netlist, vdd, vcc, band, vctrl, ref_delay, stop, step):
         "* FILTER PRESET",
         f".ic v(xtop.cpout)={vctrl} v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl}",
         "",
-        ".option method=trap",
+        "* The 10 Gohm shunts only help the operating point: with EN low most nodes float.",
+        ".option method=trap rshunt=1e10",
         f".tran {step} {stop} 0 {step}",
         ".control",
         "set filetype=binary",
@@ -168,7 +170,7 @@ def main():
     vcc = float(os.environ.get("SIGNOFF_VCC", "1.5"))
 
     # TUNING AT THIS CORNER
-    band, vctrl, gain = vco.channel_point(header, netlist, folder / "tuning", CHANNEL_HZ)
+    band, vctrl, gain = channel_point(header, netlist, folder / "tuning", CHANNEL_HZ)
     print(f"loop band {band}, preset vctrl {vctrl:.4f} V, gain {gain / 1e6:.1f} MHz/V", file=sys.stderr)
 
     # START-UP PASS, PFD HELD
@@ -190,7 +192,7 @@ def main():
 
     edges = waves.crossings(time, vectors["clkout"], vdd / 2, "rise")
     edges = edges[edges > release]
-    lock_us = lock.lock_time(edges, CHANNEL_HZ, COMPARE, release, final_window=FINAL_WINDOW) * 1e6
+    lock_us = lock.lock_time(edges, CHANNEL_HZ, COMPARE, release, final_window=LOCKED_WINDOW) * 1e6
     ppm = lock.frequency_error_ppm(edges, CHANNEL_HZ, time[-1] - FINAL_WINDOW, time[-1])
     power = lock.supply_power(time, [(vdd, vectors["i(vvdd)"]), (vcc, vectors["i(vvcc)"])],
                               time[-1] - FINAL_WINDOW, time[-1])

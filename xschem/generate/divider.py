@@ -1,6 +1,7 @@
 from writer import DividerSheet
 
 JUNCTION = "MOS junction areas (as, ad, ps, pd) are left at 0, so the kit's model computes them from w and ng"
+CLOCK_W = "12u"
 DATA_W = "10u"
 LOAD = "rppd 1u x 3.6u, about 1 kohm: 0.4 V swing at 0.4 mA"
 
@@ -12,38 +13,22 @@ def inverter(cell, name, a, y, wp="1u", wn="0.5u", note=None):
     cell.nmos(f"MN{name}", y, a, "VSS", wn)
 
 
-def cml_latch(cell, tag, sample, hold, dp, dn, outp, outn, bias, steal=(), steal_width=2, stack_width="40u",
-              share=None, pairs=1):
+def cml_latch(cell, tag, sample, hold, dp, dn, outp, outn, bias, steal=None, steal_width=2):
     tail, smp, hld = f"{tag}_TAIL", f"{tag}_SAMPLE", f"{tag}_HOLD"
-    if share:
-        smp, hld = f"{share}_SAMPLE", f"{share}_HOLD"
-    else:
-        cell.nmos(f"M{tag}T", tail, bias, "VSS", "4u", l="0.5u", m=8 * pairs,
-                  note=f"tail: {8 * pairs} x the diode, 0.4 mA a latch")
-        cell.nmos(f"M{tag}CS", smp, sample, tail, f"{12 * pairs}u",
-                  note="clock pair: wide, so the tail keeps about 0.2 V")
-        cell.nmos(f"M{tag}CH", hld, hold, tail, f"{12 * pairs}u")
+    cell.nmos(f"M{tag}T", tail, bias, "VSS", "4u", l="0.5u", m=8, note="tail: 8 x the diode, 0.4 mA")
+    cell.nmos(f"M{tag}CS", smp, sample, tail, CLOCK_W, note="clock pair: wide, so the tail keeps about 0.2 V")
+    cell.nmos(f"M{tag}CH", hld, hold, tail, CLOCK_W)
     cell.nmos(f"M{tag}DP", outn, dp, smp, DATA_W, note="wide: switches fully on a 0.4 V input")
     cell.nmos(f"M{tag}DN", outp, dn, smp, DATA_W)
-    above = outp
-    for index, gate in enumerate(steal):
-        below = smp if index == len(steal) - 1 else f"{tag}_STEAL{index + 1}"
-        if index == 0:
-            cell.nmos(f"M{tag}S1", above, gate, below, f"{10 * steal_width}u",
-                      note=f"{steal_width} x the data device: forces a low")
-        else:
-            cell.nmos(f"M{tag}S{index + 1}", above, gate, below, stack_width,
-                      note="static gate in the stack: wide, so it adds little drop")
-        if below != smp:
-            cell.wire_load(below, "1f")
-        above = below
+    if steal:
+        cell.nmos(f"M{tag}S", outp, steal, smp, f"{10 * steal_width}u",
+                  note=f"{steal_width} x the data device: forces a low")
     cell.nmos(f"M{tag}HP", outn, outp, hld, "8u", note="hold pair: loop gain above 1 at ss_hot")
     cell.nmos(f"M{tag}HN", outp, outn, hld, "8u")
     cell.resistor(f"R{tag}P", "VDD", outp, "1e-6", "3.6e-6", note=LOAD)
     cell.resistor(f"R{tag}N", "VDD", outn, "1e-6", "3.6e-6")
-    if not share:
-        for net in (tail, smp, hld):
-            cell.wire_load(net, "1f" if pairs == 1 else "2f")
+    for net in (tail, smp, hld):
+        cell.wire_load(net, "1f")
 
 
 def clock_input(cell, port, cap_size):
@@ -95,20 +80,19 @@ def div23_cml():
     clock_input(cell, "IB_DIV", "20e-6")
     inverter(cell, "MODIN", "MODIN", "MODINB", "4u", "2u",
              note="drives the 20 um steal gate of L3 fast, so a late MODIN still clears before L3 opens")
-    cell.nmos("MNPLATCH", "PLATCH", "MODINB", "P", "1u", note="P latch, open while MODIN is low")
-    cell.pmos("MPPLATCH", "PLATCH", "MODIN", "P", "2u")
+    c2mos_latch(cell, "PLATCH", "P", "MODIN", "MODINB", "PLATCHB", width=2)
     cell.heading("L1 and L2: state, next state is not (state or swallow)")
     cml_latch(cell, "L1", "CKN_GATE", "CKP_GATE", "OUTN", "OUTP", "NEXTP", "NEXTN", "IB_DIV",
-              steal=("SWALLOWP", "PLATCH"), steal_width=3)
-    cml_latch(cell, "L2", "CKP_GATE", "CKN_GATE", "NEXTP", "NEXTN", "OUTP", "OUTN", "IB_DIV", pairs=2)
+              steal="SWALLOWP", steal_width=3)
+    cml_latch(cell, "L2", "CKP_GATE", "CKN_GATE", "NEXTP", "NEXTN", "OUTP", "OUTN", "IB_DIV")
     cell.heading("L3: modulus output, MODIN and state")
-    cml_latch(cell, "L3", "CKN_GATE", "CKP_GATE", "OUTP", "OUTN", "MODOUTP", "MODOUTN", "IB_DIV", steal=("MODINB",))
-    cell.heading("L4: modulus output delayed, gated by P in L1")
+    cml_latch(cell, "L3", "CKN_GATE", "CKP_GATE", "OUTP", "OUTN", "MODOUTP", "MODOUTN", "IB_DIV", steal="MODINB")
+    cell.heading("L4: swallow, modulus output and P")
     cml_latch(cell, "L4", "CKP_GATE", "CKN_GATE", "MODOUTP", "MODOUTN", "SWALLOWP", "SWALLOWN", "IB_DIV",
-              share="L2")
+              steal="PLATCHB")
     for net in ("NEXTP", "NEXTN", "OUTP", "OUTN", "MODOUTP", "MODOUTN", "SWALLOWP", "SWALLOWN"):
         cell.wire_load(net, "2f")
-    cell.wire_loads(("MODINB", "1f"), ("PLATCH", "1f"))
+    cell.wire_load("MODINB", "1f")
     cell.write(__file__)
 
 
@@ -151,48 +135,27 @@ def div23_tspc():
                                        ("MODOUT", "out"), ("VDD", "inout"), ("VSS", "inout")],
                         notes=[JUNCTION,
                                "OUT rises when the state falls, so the next cell counts on that edge",
-                               "P is latched while MODOUT is high, so it holds through the swallow decision",
-                               "Both flip-flops share the clocked device of the first stage and the foot of the "
-                               "second. A first-stage node can only fall while CK is high, which is harmless "
-                               "after the second stage has evaluated"])
-    cell.heading("Shared clock devices")
-    cell.pmos("MPCKTOP", "CK_TOP", "CK", "VDD", "4u", note="carries both first stages")
-    cell.nmos("MNCKFOOT", "CK_FOOT", "CK", "VSS", "3u", note="carries both second stages")
-
-    cell.heading("Modulus flip-flop: MODIN and state, inverting")
-    cell.pmos("MPMODA", "FMOD_X", "MODIN", "CK_TOP", "2u")
-    cell.pmos("MPMODB", "FMOD_X", "STATE", "CK_TOP", "2u")
-    cell.nmos("MNMODA", "FMOD_X", "MODIN", "FMOD_N1", "1.5u", note="stacked pair, 1.5 um each")
-    cell.nmos("MNMODB", "FMOD_N1", "STATE", "VSS", "1.5u")
-    cell.pmos("MPMODPRE", "FMOD_Y", "CK", "VDD", "1.5u")
-    cell.nmos("MNMODEVAL", "FMOD_Y", "FMOD_X", "CK_FOOT", "1.5u")
-    cell.pmos("MPMODQ", "MODOUTB", "FMOD_Y", "VDD", "2u")
-    cell.nmos("MNMODCK", "MODOUTB", "CK", "FMOD_N3", "1.5u")
-    cell.nmos("MNMODQ", "FMOD_N3", "FMOD_Y", "VSS", "1.5u")
-    inverter(cell, "MODOUT", "MODOUTB", "MODOUT", "3u", "1.5u", note="previous cell, own gate and latch")
-
-    cell.heading("P latch, open while MODOUT is low")
-    cell.nmos("MNPLATCH", "PLATCH", "MODOUTB", "P", "0.5u")
-    cell.pmos("MPPLATCH", "PLATCH", "MODOUT", "P", "1u")
-
-    cell.heading("State flip-flop: not (state or (MODOUT and P))")
-    cell.pmos("MPSTATEA", "FSTATE_P", "STATE", "CK_TOP", "3u", note="three in series: wide")
-    cell.pmos("MPSTATEB", "FSTATE_X", "MODOUT", "FSTATE_P", "3u")
-    cell.pmos("MPSTATEC", "FSTATE_X", "PLATCH", "FSTATE_P", "3u")
-    cell.nmos("MNSTATEA", "FSTATE_X", "STATE", "VSS", "1u")
-    cell.nmos("MNSTATEB", "FSTATE_X", "MODOUT", "FSTATE_N1", "1.5u")
-    cell.nmos("MNSTATEC", "FSTATE_N1", "PLATCH", "VSS", "1.5u")
-    cell.pmos("MPSTATEPRE", "FSTATE_Y", "CK", "VDD", "1.5u")
-    cell.nmos("MNSTATEEVAL", "FSTATE_Y", "FSTATE_X", "CK_FOOT", "1.5u")
-    cell.pmos("MPSTATEQ", "STATE", "FSTATE_Y", "VDD", "3u", note="drives both first stages and OUT")
-    cell.nmos("MNSTATECK", "STATE", "CK", "FSTATE_N3", "2u")
-    cell.nmos("MNSTATEQ", "FSTATE_N3", "FSTATE_Y", "VSS", "2u")
+                               "P is latched while MODOUT is high, so it holds through the swallow decision"])
+    inverter(cell, "MODIN", "MODIN", "MODINB")
+    cell.pmos("MPNOR1", "NOR_MID", "MODINB", "VDD", "2u", note="MODIN and state")
+    cell.pmos("MPNOR2", "DMOD", "STATEB", "NOR_MID", "2u")
+    cell.nmos("MNNOR1", "DMOD", "MODINB", "VSS", "0.5u")
+    cell.nmos("MNNOR2", "DMOD", "STATEB", "VSS", "0.5u")
+    tspc(cell, "FMOD", "DMOD", "CK", "MODOUTB")
+    inverter(cell, "MODOUT", "MODOUTB", "MODOUT", "3u", "1.5u")
+    c2mos_latch(cell, "PLATCH", "P", "MODOUT", "MODOUTB", "PLATCHB")
+    inverter(cell, "PLATCH", "PLATCHB", "PLATCH")
+    cell.nmos("MNAOI1", "DSTATE", "STATE", "VSS", "1u", note="next state: not (state or (MODOUT and P))")
+    cell.nmos("MNAOI2", "DSTATE", "MODOUT", "AOI_MID", "1u")
+    cell.nmos("MNAOI3", "AOI_MID", "PLATCH", "VSS", "1u")
+    cell.pmos("MPAOI1", "AOI_TOP", "STATE", "VDD", "3u")
+    cell.pmos("MPAOI2", "DSTATE", "MODOUT", "AOI_TOP", "3u")
+    cell.pmos("MPAOI3", "DSTATE", "PLATCH", "AOI_TOP", "3u")
+    tspc(cell, "FSTATE", "DSTATE", "CK", "STATEB")
+    inverter(cell, "STATE", "STATEB", "STATE")
     inverter(cell, "OUT", "STATE", "OUT", "3u", "1.5u", note="drives the next cell's clock")
-
-    for net in ("CK_TOP", "CK_FOOT", "FMOD_X", "FMOD_Y", "FMOD_N1", "FMOD_N3", "FSTATE_P", "FSTATE_X",
-                "FSTATE_Y", "FSTATE_N1", "FSTATE_N3"):
-        cell.wire_load(net, "0.5f")
-    for net in ("MODOUTB", "MODOUT", "PLATCH", "STATE"):
+    for net in ("MODINB", "NOR_MID", "DMOD", "MODOUTB", "MODOUT", "PLATCH", "DSTATE", "AOI_MID", "AOI_TOP",
+                "STATEB", "STATE"):
         cell.wire_load(net, "1f")
     cell.write(__file__)
 

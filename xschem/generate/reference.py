@@ -3,7 +3,7 @@ from writer import ReferenceSheet
 
 def keeper(s, a, y, rail, note=None):
     s.nmos(y, a, "VSS", "1u", note)
-    s.pmos(y, a, rail, "3u")
+    s.pmos(y, a, rail, "4u")
 
 
 def refdiv2():
@@ -34,25 +34,26 @@ def refdiv2():
     s.inv("EN", "ENB", "1u", "2u")
     s.wire_loads(("XR", "2f"), ("VM", "2f"), ("YR", "1f"), ("R", "3f"), ("RB", "3f"), ("ENB", "3f"))
 
-    s.section("MASTER LATCH", "Cross-coupled pair set by an nmos stack while RB is high. The master takes "
-                              "the slave state and the slave takes the inverse of the master, so the pair toggles.")
-    s.nmos("PH90", "PH180", "MC", "6u", note="data: overpowers the 3 um keeper pmos")
-    s.nmos("PH270", "PH0", "MC", "6u")
-    s.nmos("MC", "RB", "VSS", "12u")
-    keeper(s, "PH270", "PH90", "MH", note="keeper")
+    s.section("MASTER LATCH", "Cross-coupled pair set through an nmos stack while RB is high. The master "
+                              "copies the slave and the slave takes the inverse of the master. The latch "
+                              "nodes are the phase ports.")
+    s.nmos("PH90", "PH180", "MC", "8u", note="data: overpowers the 4 um keeper pmos")
+    s.nmos("PH270", "PH0", "MC", "8u")
+    s.nmos("MC", "RB", "VSS", "16u")
+    keeper(s, "PH270", "PH90", "MH", note="keeper: the pmos sets the rise of each phase")
     keeper(s, "PH90", "PH270", "MH")
-    s.pmos("MH", "ENB", "VDD", "12u", note="EN low: pair unpowered, both sides pulled low")
+    s.pmos("MH", "ENB", "VDD", "16u", note="EN low: pair unpowered, both sides pulled low")
     s.nmos("PH90", "ENB", "VSS", "0.5u")
     s.nmos("PH270", "ENB", "VSS", "0.5u")
     s.wire_loads(("MC", "1f"), ("MH", "1f"), ("PH90", "3f"), ("PH270", "3f"))
 
     s.section("SLAVE LATCH", "Same as the master, set while R is high.")
-    s.nmos("PH0", "PH90", "SC", "6u")
-    s.nmos("PH180", "PH270", "SC", "6u")
-    s.nmos("SC", "R", "VSS", "5u", note="narrow: delays the slave by the RB inverter")
+    s.nmos("PH0", "PH90", "SC", "8u")
+    s.nmos("PH180", "PH270", "SC", "8u")
+    s.nmos("SC", "R", "VSS", "8u", note="narrow: delays the slave by the RB inverter")
     keeper(s, "PH180", "PH0", "SH")
     keeper(s, "PH0", "PH180", "SH")
-    s.pmos("SH", "ENB", "VDD", "12u")
+    s.pmos("SH", "ENB", "VDD", "16u")
     s.nmos("PH0", "ENB", "VSS", "0.5u")
     s.nmos("PH180", "ENB", "VSS", "0.5u")
     s.wire_loads(("SC", "1f"), ("SH", "1f"), ("PH0", "3f"), ("PH180", "3f"))

@@ -36,3 +36,10 @@ With the cell above, a CML swing of 0.3 V peak to peak a side (instead of 0.4 V)
 
 - Cause: an inverter biased at its own trip point has little overdrive at 1.14 V and -40 C. The self-biased stage gained only 1.6 at 2.52 GHz while driving a 3/6 um stage.
 - Fix: the self-biased stages are 6/12 um and the next stages 2/4 um, so each drives a third of its own size. The crossing now works down to 0.3 V and the other corners down to 0.2 V. The input is about 37 fF in parallel with 1.7 kohm at 2.52 GHz (tt, small signal), against 21 fF before. The final cell gives 48.9 to 49.6 % duty and at least 104 % swing at the three corners and the four crossings.
+
+## Enable taken one period late at ss_hot
+
+With the synchronizer reduced to one flop (master inverter 1/2 um) and the INN chain replaced by a dummy capacitor, an EN rise at ss_hot reached the slave only 30 ps before it opened. The slave node had not crossed far enough when the slave closed, the keeper pulled it back, and G rose one period later. The first pulse was 191 ps wide against 195 ps.
+
+- Cause: the master stage was too weak to settle the slave node within half a period at ss_hot. The short first pulse came from the NAND, whose internal node stayed charged while G was low because CK drove the upper device.
+- Fix: master transmission gate and inverter 2/4 um, and CK on the NAND device next to VSS. Every pulse is then 193.9 to 200.5 ps wide at tt, ss_hot and ff_cold, also with EN stepped at eight points 50 ps apart across the period at ss_hot and ff_cold.

@@ -37,6 +37,15 @@ Without hysteresis, a 20 mVpp, 200 MHz signal on REFIN gave seven PH0 edges in 7
 - Cause: the receiver chain has high gain at its rest point and no hysteresis.
 - Fix: the second receiver stage is a Schmitt trigger with thresholds about 0.1 V either side of the replica voltage (0.515 and 0.718 V at tt). A 20 mVpp signal now gives no edge at tt and ff_cold, and one settling edge on PH90 at ss_hot. A 60 mVpp signal is squared normally.
 
+## Master phases late with one clock inverter
+
+The divider was reworked into two cross-coupled latches set through nmos stacks, with the phase ports taken from the latch nodes, to cut the cell to 50 devices. Its first run gave a spacing of 2.448 to 2.555 ns with the pulse at tt.
+
+- Cause: the master is clocked by RB, which is R through one inverter. RB rose 42 ps after R fell, and that delay appeared between PH0 and PH90.
+- Fix: the slave's clock device is 8 um against 16 um in the master, which slows the slave by about the same amount. The spacing is now 2.480 to 2.521 ns at tt, ss_hot and ff_cold with both inputs, and the phase duty is 48.4 to 49.3 %.
+
 ## Open item
 
-The divider keeps its state while EN is low. When EN rises, the two phases that were high come up at once, so their first pulse can be short (1.2 to 1.6 ns at tt, ss_hot and ff_cold). GATE follows them. The PFD is held in reset and the offset is off at that time, so we have left it as it is.
+EN low removes the supply of both latches and pulls every latch node low. When EN rises each pair resolves from that state, so the first pulse on PH180 and PH270 can be short (1.0 to 2.0 ns at tt, ss_hot and ff_cold). GATE follows them. The PFD is held in reset and the offset is off at that time, so we have left it as it is.
+
+GATE now comes from the latch nodes through two transmission gates. It lags the selected phase by 51 to 126 ps on the rise and 42 to 86 ps on the fall (ff_cold to ss_hot), which moves the edges of the gating window by at most 1.3 % of the period.
