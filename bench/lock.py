@@ -60,6 +60,16 @@ def lock_time(edges, channel_hz, period, start, tolerance=10e-12, final_window=1
     return float(centres[last] + period / 2 - start)
 
 
+def final_drift(edges, channel_hz, period, start, final_window):
+    """Largest distance of the period-averaged edge error from its mean over the final window."""
+    error = edge_error(edges, channel_hz)
+    centres, means = period_means(edges, error, period, start)
+    tail = centres >= centres[-1] - final_window
+    if tail.sum() < 10:
+        raise MeasurementError("final window holds fewer than ten comparison periods")
+    return float(np.max(np.abs(means[tail] - means[tail].mean())))
+
+
 def frequency_error_ppm(edges, channel_hz, start, stop):
     """Least-squares output frequency over [start, stop] against the channel, in ppm."""
     edges = np.asarray(edges, dtype=float)

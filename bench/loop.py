@@ -192,18 +192,27 @@ def main():
 
     edges = waves.crossings(time, vectors["clkout"], vdd / 2, "rise")
     edges = edges[edges > release]
-    lock_us = lock.lock_time(edges, CHANNEL_HZ, COMPARE, release, final_window=LOCKED_WINDOW) * 1e6
     ppm = lock.frequency_error_ppm(edges, CHANNEL_HZ, time[-1] - FINAL_WINDOW, time[-1])
     power = lock.supply_power(time, [(vdd, vectors["i(vvdd)"]), (vcc, vectors["i(vvcc)"])],
                               time[-1] - FINAL_WINDOW, time[-1])
-
     print(f"initial_error_ns = {first_error * 1e9:.3f}")
-    print(f"lock_us = {lock_us:.3f}")
     print(f"freq_error_ppm = {abs(ppm):.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"loop_band = {band}")
     print(f"loop_vctrl_v = {vctrl:.4f}")
     print(f"loop_wall_min = {(clock.time() - started) / 60:.1f}")
+
+    # LOCK TIME
+    # A run that ends before the edge error settles prints no lock_us, so the row reads as
+    # not measured, and the drift over the final window is printed in its place.
+    try:
+        lock_us = lock.lock_time(edges, CHANNEL_HZ, COMPARE, release, final_window=LOCKED_WINDOW) * 1e6
+    except waves.MeasurementError as error:
+        drift = lock.final_drift(edges, CHANNEL_HZ, COMPARE, release, LOCKED_WINDOW)
+        print(f"final_drift_ps = {drift * 1e12:.1f}")
+        print(f"no lock time: {error}", file=sys.stderr)
+    else:
+        print(f"lock_us = {lock_us:.3f}")
 
 
 if __name__ == "__main__":

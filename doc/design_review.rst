@@ -51,8 +51,10 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - serious
      - retime_cml samples the first cell's modulus output, one CML delay after an oscillator edge.
        Margin at least 80 ps at every corner and both temperature ends.
-     - Row retime_margin from the divider bench at every corner.
-     - covered
+     - Row retime_margin from the divider bench at every corner. Hand runs of the same bench at
+       -40 and 125 C with typical models.
+     - covered at the three corners (CI) and at 125 C (hand run); open at -40 C, where one ratio-29 cycle
+       miscounts
    * - R5
      - A reference that stops after lock freezes the ph0 logic with lock high, while every divider
        edge sets dn and the filter drains at 2.5 V/us.
@@ -68,7 +70,7 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
        pulse longer than the reset delay is an error. The loop bench takes lock time from the phase
        error, not from the flag.
      - Logic bench: open loop 0.4 % off and a standing 3 ns error must not lock. Row lock_typ.
-     - not built (logic); lock_typ covered
+     - not built (logic); lock_typ open
    * - R7
      - In standby the divider stops while ph0 runs, so up latches high, lol sets in every standby
        and the stale up dumps about 10 pC at exit.
@@ -99,7 +101,7 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - One run from the bench's own settled vctrl and codes with the offset on and a 1 ns phase
        error gives lock, channel, power and the step response. A 200 ns run is timed first.
      - Row lock_typ. Wall times in the README.
-     - covered
+     - open: the 1.6 us run at tt ends before the edge error settles, and the run took 78 minutes
    * - S1
      - The frequency rows were read at the ends of the control window while the search counts at
        vmid. At ff_cold a lowest band reaching 2.392 GHz at 0.30 V gives about 2.422 GHz at vmid, so

@@ -9,10 +9,10 @@ xfirst CKP CKN P0 MOD1 OUT0P OUT0N MOD0P MOD0N IB_DIV VDD VSS div23_cml
 xclock1 OUT0N OUT0P CK1 VDD VSS cml2cmos
 
 * TSPC CELLS
-* Every cell latches its P bit when its modulus signal rises, at least 1.5 clock periods before DIV
-* rises, and has used it by 0.3 ns after DIV rises. P may therefore change at any time from DIV
-* rising until 1 ns before the next DIV edge. P written after DIV edge k sets the length from
-* edge k + 1 to edge k + 2.
+* Every cell latches its P bit when its own modulus signal rises, and has used it by 0.3 ns after
+* DIV rises. MOD3 rises about 5.2 ns before the next DIV edge at tt, so P must settle within about
+* 3 ns of DIV rising at ratio 21 and 2.52 GHz. The logic writes P about 0.1 ns after DIV rises.
+* P written after DIV edge k sets the length from edge k + 1 to edge k + 2.
 xcell1 CK1 P1 MOD2 CK2 MOD1 VDD VSS div23_tspc
 xcell2 CK2 P2 MOD3 CK3 MOD2 VDD VSS div23_tspc
 xcell3 CK3 P3 VDD CK4 MOD3 VDD VSS div23_tspc

@@ -78,3 +78,11 @@ def test_garbled_input_raises():
         lock.supply_power(np.linspace(0, 1e-6, 11), [], 0, 1e-6)
     with pytest.raises(MeasurementError):
         lock.frequency_error_ppm(edges, CHANNEL, 5e-6, 6e-6)
+
+
+def test_final_drift_of_a_settled_and_a_drifting_clock():
+    settled = settling_edges(1e-9, 0.1e-6)
+    assert lock.final_drift(settled, CHANNEL, PERIOD, 0.0, 0.5e-6) < 1e-12
+    drifting = settling_edges(0.0, 1.0, drift_hz=CHANNEL * 20e-6)
+    # 20 ppm over a 0.5 us window is 10 ps end to end, so 5 ps either side of the mean
+    assert lock.final_drift(drifting, CHANNEL, PERIOD, 0.0, 0.5e-6) == pytest.approx(5e-12, rel=0.1)

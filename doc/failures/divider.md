@@ -53,6 +53,7 @@ With the final sizes, `python3 -m bench.divider --temp -40` (tt models, VDD 1.2 
 
 - Cause: not yet found. The error is the weight of P1, as in the 2.40 GHz failure at ss_hot above, which points again at the one-period pulse of the first cell's state after a swallow reaching the first TSPC cell through the converter. ff_cold (-40 C, 1.26 V) passes.
 - Next step: probe OUT0P/OUT0N and CK1 in that cycle, then either speed up cml2cmos for a one-period pulse or raise the first cell's swing.
+- A 29-device variant of div23_tspc, tried and not adopted (see below), gives the same error in the same cycle (margin 109.7 ps), which agrees with a cause in the first cell or its converter rather than in the TSPC cells.
 
 ## Operating point did not converge
 
@@ -67,3 +68,17 @@ The first full bench placed the first P change after the third divider edge. At 
 
 - Cause: the divider gives four short cycles while its state settles after power-up, so the third edge belonged to the start-up.
 - Fix: the lead run now takes its anchor from the first edge that follows two whole cycles of ratio 24.
+
+## Smaller divider cells tried and not adopted
+
+To speed up the loop simulation we tried cells with fewer devices. None of them is in the design, because the loop was not rerun with them.
+
+- div23_tspc at 28 devices, with the two first stages sharing one clocked PMOS, divided by 16 at ratio 24 (tt lead run): while CK was high the falling modulus output connected a charged inner stack node to the first-stage output, which discharged the precharged second stage. With a clocked PMOS for each first stage (29 devices) the divider bench passed at tt, ss_hot and ff_cold (116.4, 111.9 and 122 ps, schematic).
+- div23_cml at 30 and 36 devices, with the P gating moved into L1 as a series steal device, passed tt but not ss_hot: a 50 mV limit cycle in the L1 and L2 loop at 30 devices, and lost cycles after a swallow at 36. The series stack probably steals too little current for the weak ss_hot clock (not confirmed by a probe).
+
+## P window shorter than the divider netlist states (open)
+
+The divider netlist states that P may change from DIV rising until 1 ns before the next DIV edge. A hand run at tt and 2.40 GHz with every P change placed 1 ns before the next DIV edge miscounted most cycles by 2 to 8 periods, with the TSPC cells of the design as well as with the 29-device variant. The same run with every change at DIV rising (2.52 GHz) counted right.
+
+- Cause: every TSPC cell latches its P bit when its own modulus output rises. At tt that is 0.7 ns (MOD1), 2.1 ns (MOD2) and 5.2 ns (MOD3) before the next DIV edge, so P3 must settle about 5.5 ns before that edge. With ratio 21 at 2.52 GHz this leaves about 3 ns after DIV rises.
+- Fix: not made. The bench writes P 0.3 ns after DIV rises and passes. The statement in the divider netlist should give the measured limit, or the P latches of the later cells should close later.
