@@ -49,7 +49,7 @@ d_cosim. Limits are the specification's.
 | out_duty (%) | 45 to 55 | 49.5 | 50.2 | 49.2 | outbuf bench, schematic |
 | lock_typ, settling of a 1 ns preset error (us) | at most 5 | not measured: the edge error still moves 12.6 ps about its final-window mean at the end of the 1.6 us run | | | loop bench, whole transistor loop |
 | channel, over the last 1 us (ppm) | at most 10 | 85.8, the settling tail is still inside the window | not run | not run | loop bench, whole transistor loop |
-| power, both supplies over the last 1 us (mW) | at most 50 | 20.7 (taken from the run's waveforms; the bench then stopped before printing it) | | | loop bench, whole transistor loop |
+| power, both supplies over the last 1 us (mW) | at most 50 | 20.7 (computed afterwards by the bench's own code from that run's waveforms, because the bench stopped before printing it) | | | loop bench, whole transistor loop |
 | initial error after release (ns) | | 0.926 | | | loop bench, whole transistor loop |
 
 Rows of the specification that no bench serves yet, and the parts not built, are listed in
@@ -99,6 +99,10 @@ The levels above them (`spice/divider.sp`, `spice/sikor.sp`) are hand-written SP
 
 The plots in `doc/plots/` are written by `bench/plot_tuning.py` and `bench/plot_lock.py` from a
 bench's run folder, and each names its run in its title.
+
+![Tuning of the 16 bands at tt](doc/plots/tuning_tt.png)
+
+![Lock transient of the whole transistor loop at tt](doc/plots/lock_tt.png)
 
 ## Bench wall times
 
