@@ -38,6 +38,16 @@ def period_means(edges, error, period, start):
     return centres, means
 
 
+def settled_window(edges, channel_hz, period, start, final_window):
+    """Period-averaged edge error and the mask of the periods in the final window."""
+    error = edge_error(edges, channel_hz)
+    centres, means = period_means(edges, error, period, start)
+    tail = centres >= centres[-1] - final_window
+    if tail.sum() < 10:
+        raise MeasurementError("final window holds fewer than ten comparison periods")
+    return centres, means, tail
+
+
 def lock_time(edges, channel_hz, period, start, tolerance=10e-12, final_window=1e-6):
     """Last time the period-averaged edge error leaves tolerance of its final value.
 
@@ -45,11 +55,7 @@ def lock_time(edges, channel_hz, period, start, tolerance=10e-12, final_window=1
     counts from start, the moment the loop is released. A run whose error is still
     outside the band at its end has no lock time and raises.
     """
-    error = edge_error(edges, channel_hz)
-    centres, means = period_means(edges, error, period, start)
-    tail = centres >= centres[-1] - final_window
-    if tail.sum() < 10:
-        raise MeasurementError("final window holds fewer than ten comparison periods")
+    centres, means, tail = settled_window(edges, channel_hz, period, start, final_window)
     final = means[tail].mean()
     outside = np.flatnonzero(np.abs(means - final) > tolerance)
     if outside.size == 0:
@@ -62,11 +68,7 @@ def lock_time(edges, channel_hz, period, start, tolerance=10e-12, final_window=1
 
 def final_drift(edges, channel_hz, period, start, final_window):
     """Largest distance of the period-averaged edge error from its mean over the final window."""
-    error = edge_error(edges, channel_hz)
-    centres, means = period_means(edges, error, period, start)
-    tail = centres >= centres[-1] - final_window
-    if tail.sum() < 10:
-        raise MeasurementError("final window holds fewer than ten comparison periods")
+    _, means, tail = settled_window(edges, channel_hz, period, start, final_window)
     return float(np.max(np.abs(means[tail] - means[tail].mean())))
 
 
