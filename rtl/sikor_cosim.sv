@@ -1,4 +1,4 @@
-// Modulus logic with one input and one output vector for ngspice d_cosim.
+// SIKOR logic with one input and one output vector for ngspice d_cosim.
 
 `timescale 1ps/1ps
 
@@ -6,48 +6,60 @@
 //
 //   pins_in   bit     signal            pins_out  bit     signal
 //   -------   -----   -------------     --------  -----   -----------
-//             24      div                         14:11   p[3:0]
-//             23      ph0                         10:7    band[3:0]
-//             22      en (low resets)             6:3     icp_trim[3:0]
-//             21:10   frac[11:0]                  2       off_en
-//             9       int25                       1       range_err
-//             8       man                         0       hold_pfd
-//             7:4     man_band[3:0]
-//             3:0     man_trim[3:0]
+//             28      div                         37:34   p[3:0]
+//             27      ph0                         33:30   band[3:0]
+//             26      stb                         29:26   icp_trim[3:0]
+//             25      up                          25      off_en
+//             24      dn                          24      preset_lo
+//             23      en (low resets)             23      preset_mid
+//             22      stby                        22      preset_hi
+//             21:10   frac[11:0]                  21      hold_pfd
+//             9       int25                       20:19   phsel[1:0] (PS1, PS0)
+//             8       man                         18      osc_en
+//             7:4     man_band[3:0]               17      out_en
+//             3:0     man_trim[3:0]               16      lock
+//                                                 15:0    status[15:0]
+
+// The output vector is declared as two ports, bits 37:32 and 31:0, which d_cosim lays
+// end to end in the same order. The Icarus shim of ngspice keeps 32 bits a port, and a
+// wider port hangs the simulation on its first output change.
 
 module sikor_cosim (
-  input  logic [24:0] pins_in,
-  output logic [14:0] pins_out
+  input  logic [28:0]  pins_in,
+  output logic [37:32] pins_out_top,
+  output logic [31:0]  pins_out
 );
 
-  logic offset_allowed;
-  logic hold_pfd;
+  logic [37:0] outputs;
 
-  sikor_ratio ratio (
-    .div       (pins_in[24]),
-    .rst_n     (pins_in[22]),
-    .run       (1'b1),
-    .frac      (pins_in[21:10]),
-    .int25     (pins_in[9]),
-    .man       (pins_in[8]),
-    .man_band  (pins_in[7:4]),
-    .man_trim  (pins_in[3:0]),
-    .p         (pins_out[14:11]),
-    .band      (pins_out[10:7]),
-    .icp_trim  (pins_out[6:3]),
-    .off_en    (offset_allowed),
-    .range_err (pins_out[1])
+  assign {pins_out_top, pins_out} = outputs;
+
+  sikor_logic logic_core (
+    .div        (pins_in[28]),
+    .ph0        (pins_in[27]),
+    .stb        (pins_in[26]),
+    .up         (pins_in[25]),
+    .dn         (pins_in[24]),
+    .en         (pins_in[23]),
+    .stby       (pins_in[22]),
+    .frac       (pins_in[21:10]),
+    .int25      (pins_in[9]),
+    .man        (pins_in[8]),
+    .man_band   (pins_in[7:4]),
+    .man_trim   (pins_in[3:0]),
+    .p          (outputs[37:34]),
+    .band       (outputs[33:30]),
+    .icp_trim   (outputs[29:26]),
+    .off_en     (outputs[25]),
+    .preset_lo  (outputs[24]),
+    .preset_mid (outputs[23]),
+    .preset_hi  (outputs[22]),
+    .hold_pfd   (outputs[21]),
+    .phsel      (outputs[20:19]),
+    .osc_en     (outputs[18]),
+    .out_en     (outputs[17]),
+    .lock       (outputs[16]),
+    .status     (outputs[15:0])
   );
-
-  sikor_hold hold (
-    .ph0      (pins_in[23]),
-    .rst_n    (pins_in[22]),
-    .hold_pfd (hold_pfd)
-  );
-
-  // OFFSET AND HOLD
-  // The offset sink stays off while the PFD is held, so the filter keeps its preset.
-  assign pins_out[2] = offset_allowed && !hold_pfd;
-  assign pins_out[0] = hold_pfd;
 
 endmodule

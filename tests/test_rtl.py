@@ -21,7 +21,8 @@ TARGET = 24 + 1365 / 4096
 # (at most 2), so by less than 4 counts.
 SUM_BOUND = 4.0
 
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+SUMMARY = re.compile(r"^(\w+): (\d+) passed, (\d+) failed$", re.MULTILINE)
+FAILURES = re.compile(r"^failures = (\d+)$", re.MULTILINE)
 
 
 # MEASUREMENTS
@@ -66,12 +67,16 @@ def worst_window_error(values, target):
 
 
 def bench_summary(text):
-    """Passed and failed counts from the closing summary line of the RTL testbench."""
+    """Passed and failed counts of each bench from the lines that make rtl prints."""
     found = SUMMARY.findall(text)
     if not found:
-        raise ValueError("no 'N passed, N failed' line in the testbench output")
-    passed, failed = found[-1]
-    return int(passed), int(failed)
+        raise ValueError("no 'bench: N passed, N failed' line in the output")
+    counts = {}
+    for bench, passed, failed in found:
+        if bench in counts:
+            raise ValueError(f"bench {bench} reported twice")
+        counts[bench] = (int(passed), int(failed))
+    return counts
 
 
 # MEASUREMENT TESTS
@@ -133,14 +138,15 @@ def test_worst_window_error_rejects_garbled_input():
             worst_window_error(values, 24)
 
 
-def test_bench_summary_reads_the_closing_line():
-    text = "FAIL something\n3 passed, 1 failed\nFATAL: tb_mash.sv:1:\n"
-    assert bench_summary(text) == (3, 1)
-    assert bench_summary("1 passed, 0 failed\n70 passed, 0 failed\n") == (70, 0)
+def test_bench_summary_reads_every_bench():
+    text = "FAIL something\ntb_mash: 3 passed, 1 failed\ntb_reset: 56 passed, 0 failed\n"
+    assert bench_summary(text) == {"tb_mash": (3, 1), "tb_reset": (56, 0)}
     with pytest.raises(ValueError):
-        bench_summary("71 passed\n")
+        bench_summary("tb_mash: 71 passed\n")
     with pytest.raises(ValueError):
         bench_summary("")
+    with pytest.raises(ValueError):
+        bench_summary("tb_mash: 1 passed, 0 failed\ntb_mash: 2 passed, 0 failed\n")
 
 
 # SIMULATIONS
@@ -172,9 +178,36 @@ def test_cosim_ratio_averages_the_channel():
 @pytest.mark.simulator
 def test_rtl_bench_passes():
     done = make("rtl")
-    passed, failed = bench_summary(done.stdout)
+    counts = bench_summary(done.stdout)
     assert done.returncode == 0, done.stdout
-    assert failed == 0 and passed > 0
+    assert set(counts) == {"tb_mash", "tb_reset"}
+    for passed, failed in counts.values():
+        assert failed == 0 and passed > 0
+
+
+# LOGIC BENCH RECIPE
+# The recipe of make logic-bench runs on small benches in tests/cases: one with two failed
+# checks, one that stops on a fatal error, one that prints no count and one with no check.
+def recipe(*benches):
+    command = ["make", "-s", "--no-print-directory", "logic-bench", "BENCH_FOLDER=tests/cases",
+               "BENCH_BUILD=build/rtl/recipe", "LOGIC_BENCHES=" + " ".join(benches)]
+    return subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, timeout=120)
+
+
+@pytest.mark.simulator
+def test_logic_bench_sums_the_failed_checks():
+    done = recipe("tb_two_failed", "tb_two_failed")
+    assert done.returncode == 0, done.stdout
+    assert FAILURES.findall(done.stdout) == ["4"]
+
+
+@pytest.mark.simulator
+@pytest.mark.parametrize("broken", ["tb_crash", "tb_silent", "tb_nothing", "tb_absent"])
+def test_logic_bench_fails_when_a_bench_does_not_finish(broken):
+    done = recipe("tb_two_failed", broken)
+    assert done.returncode != 0, done.stdout
+    assert not FAILURES.findall(done.stdout)
 
 
 def hold_release(vectors, start, level=LEVEL):
@@ -204,12 +237,13 @@ def test_hold_release_rejects_a_hold_that_never_falls():
 
 
 @pytest.mark.simulator
-def test_hold_releases_on_a_falling_ph0_edge_after_settling():
+def test_manual_mode_releases_on_a_falling_ph0_edge_after_settling():
     built = make("cosim")
     assert built.returncode == 0, built.stdout
     raw = RUN / "cosim_mash.raw"
     raw.unlink(missing_ok=True)
-    spice.run(DECK.read_text(), RUN, "cosim_mash", timeout=30)
+    log = spice.run(DECK.read_text(), RUN, "cosim_mash", timeout=30)
+    assert "mismatched" not in log, "vector widths of the deck and the model differ"
     vectors = spice.read_raw(raw)
     time = vectors["time"]
     enable = waves.crossings(time, vectors["en"], LEVEL, "rise")[0]
@@ -219,3 +253,15 @@ def test_hold_releases_on_a_falling_ph0_edge_after_settling():
     eighth = ph0_rises[ph0_rises > enable][7]
     expected = ph0_falls[ph0_falls > eighth][0]
     assert 0 < release - expected < 0.5e-9
+
+    # offset and clk_out open with the release, the oscillator runs from enable, no preset
+    for name in ("off_en", "out_en"):
+        rises = waves.crossings(time, vectors[name], LEVEL, "rise")
+        assert rises.size == 1 and abs(rises[0] - release) < 0.2e-9, name
+    after = time > enable + 1e-9
+    assert np.all(vectors["osc_en"][after] > LEVEL)
+    assert np.all(vectors["preset_mid"][time > enable] < LEVEL)
+
+    # band 0111 and trim 1000 from the pins
+    assert np.all(vectors["band2"][after] > LEVEL)
+    assert np.all(vectors["trim3"][after] > LEVEL)

@@ -1,4 +1,4 @@
-# Modulus logic failures
+# Logic failures
 
 ## Ratio over one 4096-cycle window
 
@@ -27,3 +27,21 @@ A deck whose d_cosim model names a .vvp file that does not exist never finishes.
 ## Clock through an adc_bridge with a dead band
 
 With in_low 0.3 V, in_high 0.9 V and 0.5 ns clock edges, the divider clock reached the logic as 0, x, 1, and Verilog counts both steps as rising edges. The modulator advanced twice in each cycle, so the deck read every second output (mean ratio 24.385, worst window error 28 counts). Both thresholds are now 0.6 V, and every deck that clocks the logic through an adc_bridge must do the same.
+
+## Output vector wider than 32 bits in d_cosim
+
+With the 38-bit output vector of the sequencer's top, both cosim tests of `python3 -m pytest -q tests/test_rtl.py` ran past their 30 s limit, and a hand run of `tests/cases/cosim_mash.sp` did not finish 10 ns of transient in 30 s. The same model ran correctly in an Icarus testbench. Test tops that changed a given number of output bits at once showed that six bits pass and seven or more hang, wherever they sit in the vector.
+
+The Icarus shim of ngspice keeps one 32-bit word a port, and its output loop starts at the mask `1 << (bits - 1)`. For 38 bits the shift wraps, changed bits above the mask are never cleared, and the loop never ends. The output vector is now declared as two ports, bits 37:32 and 31:0. d_cosim lays ports end to end, so a netlist still lists the same 38 nodes in the same order. No port of a cosim top may be wider than 32 bits.
+
+## Manual mode closed the vmid preset
+
+In the first run of the logic bench's manual case, off_en stayed low after the PFD release and preset_mid stayed high. The preset register resets to vmid for the automatic start, and the manual path never opened it, so the offset was blocked behind a closed preset. The preset outputs are now held open in manual mode from enable, and the manual start clears the register.
+
+## Calibration on an S-shaped tuning curve
+
+A hand run of the logic bench with seed 11, at a time when the bench's tuning curve lost 30 % of its gain at both ends of the window, gave trim 14 in the case "between bands, slow PFD" (gain 0.70 of nominal, crossing about 0.2 V from vmid). The code should have been 15, the end of the table, because the ideal code was 16.5. The bandwidth landed 8.8 % below its target. A three-point parabola cannot see a cubic term, and on a symmetric curve it gives the secant: 5 % high at a crossing 0.15 V from vmid and 12 % high at 0.2 V. The bench's curve now follows the first cut's figures (100 MHz/V at vmid, 70 MHz/V at 0.9 V), and an S-shaped case with the crossing 0.1 V from vmid stays in. The logic is unchanged. Whether the calibration holds at ss_hot, where the crossing can lie 0.17 to 0.2 V from vmid, depends on the shape of the real curve, and that needs the gain at more than three points from the vco bench. This is open.
+
+## Gray decoder in Icarus
+
+In the first timing runs of the logic bench, the divider-edge counter alone took about 50 us of CPU a comparison period in Icarus (1.04 s for 200 us of simulated time), more than the rest of the design. It decoded its Gray count in a loop, first inside an `always_comb` block and then in a function, and Icarus evaluates either form slowly. One continuous assignment a bit (`now[i] = ^gray_sync[WIDTH-1:i]`) took the counter to 0.23 s for the same run. The lock detector now keeps its error count in a register instead of calling `$countones` on every change, for the same reason. The whole logic bench takes 1.5 to 2 minutes on the shared machine.
