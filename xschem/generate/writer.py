@@ -15,6 +15,7 @@ PINS = {
     "sg13g2_pr/sg13_lv_nmos.sym": NMOS_PINS,
     "sg13g2_pr/sg13_lv_rf_nmos.sym": NMOS_PINS,
     "sg13g2_pr/sg13_lv_pmos.sym": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "sg13g2_pr/sg13_hv_pmos.sym": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "sg13g2_pr/npn13G2.sym": {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)},
     "sg13g2_pr/rppd.sym": TWO_PINS,
     "sg13g2_pr/cap_cmim.sym": CAP_PINS,
@@ -260,6 +261,10 @@ class PumpSheet(Sheet):
 
     def pmos(self, name, d, g, s, b, w, l, m=1, note=None):
         self.add(mos("pmos", name, f"{w}u", f"{l}u", m=m), {"S": s, "G": g, "D": d, "B": b}, note)
+
+    def hv_pmos(self, name, d, g, s, b, w, l, m=1, note=None):
+        pairs = attributes(name=name, l=f"{l}u", w=f"{w}u", ng=1, m=m, model="sg13_hv_pmos", spiceprefix="X")
+        self.add(("sg13g2_pr/sg13_hv_pmos.sym", pairs), {"S": s, "G": g, "D": d, "B": b}, note)
 
     def resistor(self, name, p, m, w, l, note=None):
         self.add(rppd(name, f"{w}e-6", f"{l}e-6"), {"P": p, "M": m}, note)

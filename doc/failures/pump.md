@@ -1,6 +1,6 @@
 # Detector and pump failures
 
-Figures below come from the pump bench on the schematic at tt unless a run says otherwise. The bench sweeps the detector offset over nine points from 0.42 to 2.08 ns and reports the spread of the eight slopes as slope_var_pct.
+Figures below come from the pump bench on the schematic at tt unless a run says otherwise. The bench holds the pump's output at 0.30, 0.60 and 0.90 V, sweeps the detector offset over nine points from 0.42 to 2.08 ns at each level, and reports the worst spread of the eight slopes as slope_var_pct.
 
 ## Gate coupling into the pump bias
 
@@ -24,11 +24,11 @@ The reset pulse (DN width at 0.42 ns offset) was 840 ps against about 200 ps. Tw
 
 Holding one offset for several periods gives a net current of up to 35 uA into the filter. The charge lands on C1, but the same current also drops 170 mV across R1, so OUT ran from 0.43 to 0.74 V over the run and the pump currents changed with it. In rising order the slopes fell steadily from 467 to 381 uA (20 %).
 
-The bench now alternates each offset with its mirror about 1.25 ns (0.42 with 2.08 ns, and so on) period by period, much as the modulator moves it in the locked loop. The mean net current is then close to zero, and OUT stays near vmid apart from its ripple.
+The bench then alternated each offset with its mirror about 1.25 ns. It now holds OUT with a bench source at each level instead (see "Output levels" below).
 
 ## Pump current 10 % high
 
-At code 8 the DC sweep gave 438 uA of UP current instead of 400 uA. The IB diode sits at 0.37 V, while the trim legs drain into VBP at 0.59 V, so the legs carry about 10 % more than the diode even at L = 1 um. The diode now has 22 units instead of 20. The DC sweep then gives 404 uA of UP current, 414 uA of DN current and 103 uA of offset current at OUT = 0.6 V.
+At code 8 the DC sweep gave 438 uA of UP current instead of 400 uA. The IB diode sits at 0.37 V, while the trim legs drain into VBP at 0.59 V, so the legs carry about 10 % more than the diode even at L = 1 um. The diode was given 22 units instead of 20, which gave 404 uA. The pump fed from VCC brought this back in a larger form (see "Trim legs in weak inversion").
 
 ## Floating resistor body in the filter
 
@@ -38,16 +38,56 @@ The rppd instances first took the kit symbol's default body, sub!, which the net
 
 A run with refdiv2 in place of the bench's GATE source gave 12.1 % with OUT at 0.25 V throughout (hand run, schematic, tt). In that deck GATE was already high at the operating point, and OFFEN was tied high, so the offset sink drew 100 uA through the closed preset switch. VMID is a tap on the bias cell's resistor ladder and fell to 0.22 V. C1 then charged to that level through the preset, and R1 C1 (630 ns) is far longer than the run.
 
-The bench now holds the detector with HOLD and keeps OFFEN low until the preset opens. With that change the refdiv2 run gave 3.7 %, and the bench checks that OUT stays within 0.45 to 0.75 V while it measures.
+The pump now turns the offset off itself while any preset is closed, and the bench no longer presets the filter.
+
+## UP current moved with the control voltage
+
+The first cut's UP source had no cascode, because only 0.24 V is left above OUT = 0.90 V at ss_hot from VDD. A DC sweep of the schematic with the switches held on gave the UP current 4.5 to 5.2 % high at 0.30 V and 7.6 to 10.1 % low at 0.90 V against its value at 0.60 V, over the three corners. The detector's operating point moved from 1.15 ns at 0.30 V to 1.46 ns at 0.90 V.
+
+The UP stack is now fed from VCC through an sg13_hv_pmos switch, which UPB drives directly, and the UP source has a cascode in its own well. The reference copies the stack, with a replica switch and a cascode whose drain holds the diode, so that the source device sees the same drain voltage as in the output stack. The static sweep of the pump bench now gives an UP spread of 0.95, 1.08 and 0.94 % over 0.30 to 0.90 V at tt, ss_hot and ff_cold (hand runs of the bench's static deck, schematic).
+
+## Off leakage of the high-voltage switch
+
+With UPB at vdd, the hv switch is left with 0.3 V of gate drive, and its subthreshold current flowed through the UP stack into OUT. A hand DC sweep of the schematic gave 106 nA into OUT at 0.60 V at ss_hot, 4.9 nA at tt and 1.0 nA at ff_cold. Sizing cannot help, because the off current of the device times its on resistance is nearly fixed (about 24 uA ohm at ss_hot for any length).
+
+A 2 um hv PMOS from the switch's drain to VSS, gated by UP, now takes that current while UP is low. The drain then sits at about 0.73 V, below VBP, so the UP source is off. The static deck gives 0.69 nA at tt, 1.00 nA at ss_hot and 0.01 nA at ff_cold out of the filter at 0.60 V (schematic).
+
+## DN stack out of saturation at 0.30 V
+
+With the first sizes of the new pump (DN units of 4/0.25 um and the old quarter-width cascode bias), the DN current fell by 5.8 % at 0.30 V at ss_hot (hand DC sweep, schematic). The cascode's source sat near 0.2 V and the cascode left saturation. The cascode units are now 16/0.25 um, the sink units 8/0.5 um for output resistance, and the cascode bias diode 2/0.25 um. The DN and offset spreads are 2.8, 3.8 and 2.3 % at tt, ss_hot and ff_cold (bench static deck, schematic).
+
+## Trim legs in weak inversion
+
+Fed from VCC, VBP sits near 0.84 V at tt, and the trim legs of 1/1 um drained into it 0.5 V above the diode. The units ran in weak inversion at 2.5 uA, where drain-induced barrier lowering has an exponential effect, and the legs carried 23 % more than the diode. With 50 uA of IB the UP current read 469 uA, and it moved by 2.6 % for 75 mV of VCC. Longer units alone did not cure it (18 % at 4/4 um). Units of 0.5/4 um run in strong inversion and carry 3 % more than the diode. With 21 diode units the static deck gives 391 uA at tt from 50.0 uA of IB_CP, and 0.9 % for 75 mV of VCC.
+
+## Output levels
+
+Holding the output through the filter lets OUT drift with the net charge and drop across R1, and the preset reaches only vlo to vhi. The bench therefore holds OUT with a source that steps through 0.30, 0.60 and 0.90 V in one run. The step's displacement charge lands in the period that holds it, so the first period at each level is not measured.
+
+## Time step of the bench
+
+At a maximum step of 50 and 100 ps, slope_var_pct at 0.60 V read 6.2 and 3.6 % where 10 ps gave 0.3 % (hand runs, tt, schematic). The charge in the UP turn-on and pulse-end regions moved by 2 to 4 fC with the placement of the time points, against 76 fC between adjacent offsets. Extra breakpoints every 10 ps around the UP and DN edges, with 100 ps elsewhere, gave 9.6 %, because the offset's edges fell between them. Tighter tolerances (reltol 1e-4 or trtol 1) at 50 ps cost as much as a 10 ps step. The bench runs at 20 ps, which read 0.8 % against 0.3 % at 10 ps.
+
+## DN tail into the next period
+
+At ss_hot with OUT at 0.90 V the first slope (0.42 to 0.63 ns) read 321 uA against about 338 uA for the others, 5.6 % in all (sign-off sim of the pump bench, schematic). The PFD's timing was linear within 3 ps. Sense sources in each branch (hand run, ss_hot, 0.90 V) showed the UP charge rising by 68.4 fC a step, as it should, while the DN charge per period moved by about 2 fC a step, and by 5.6 fC less for the first offset. When the DN switch opens, its source and the cascode's source charge up through devices that are by then in weak inversion, so the DN current keeps a tail of tens of uA for over a nanosecond and a few uA well into the next period. Each period's charge therefore depended on the offset before it. With the offsets run mirrored about 1.25 ns, every low offset followed a high one except the first, which followed the middle one.
+
+Larger capacitors on VBP, VBN, VBNC or VBPC, and RC filters between VBP and its NMOS-side copies, did not change the figure. The bench now runs the offsets in rising order after a lead period one step below the range, so that every offset follows the one a step below it and the tail adds the same share to every slope. The same run then read 1.0 %, and the sign-off sim at ss_hot 1.6 % (worst at 0.30 V). In the loop the tail becomes intersymbol interference, which was not measured apart from the within-period part: in the sense run the DN charge moved by about 2 fC for each 0.21 ns step, against 68 fC from the UP pulse.
+
+## Start-up of the bench
+
+The first level measured in a run read 5 % where the others read about 1 %, whichever level came first (hand runs at tt with the levels in both orders). Two things settled over the first 50 to 80 ns:
+
+- refdiv2's receiver couples REFIN through a capacitor to a node biased through about 20 kohm. REFIN started low at the operating point, so the receiver's bias moved for about 100 ns and the PH0 period read 10.009 ns at first. REFIN now sits at vdd / 2 until just before its first edge, which leaves 1.4 ps in the first period.
+- The bias lines move by 1 to 6 mV at the first UP and DN pulses after the PFD's release, and recover over about 50 ns. The offset current was 1.3 % low over the first periods. The bench enables the offset from the start and runs five periods before the first measured one.
+
+## refdiv2 in the other phase
+
+The bench takes the time of PH0's first edge from a short run of refdiv2 alone and places the divider edges from it. After the top level's wire loads were added to the bench, PH0 in the main run came 5 ns away from the phase run's, and the bench stopped with no divider edge after a reference edge (sign-off sim at tt, schematic). refdiv2's receiver is AC-coupled, so at the operating point its input sits at the trip point and the receiver, and with it the /2 stage, can start in either state. REFIN now drops low before EN rises, and EN rises before the first clock edge, so that both runs start from the same state. The bench also checks every compared PH0 edge against the phase run within 1 ns.
 
 ## Open items
 
-- The UP source has no cascode, because at ss_hot only 0.24 V is left above OUT = 0.9 V. The currents therefore miss the 5 % target over OUT 0.30 to 0.90 V. The DC sweep of the schematic with the switches held on gives, against the value at 0.6 V:
-
-| Corner | UP at 0.3 V | UP at 0.9 V | DN and offset at 0.3 V | DN and offset at 0.9 V |
-|---|---|---|---|---|
-| tt | +4.9 % | -8.0 % | -3.7 % | +2.0 % |
-| ss_hot | +4.5 % | -10.1 % | -5.2 % | +2.1 % |
-| ff_cold | +5.2 % | -7.6 % | -3.2 % | +1.8 % |
-
-- The signoff bench drives REF and GATE (ph270) from bench sources. With `--refdiv2` it takes both from refdiv2, driven at 200 MHz through 50 ohm, but a run then takes about 4.5 minutes instead of 1.6.
+- Icp at code 8 follows IB_CP, which the bias cell gives as 44.8 uA at ss_hot and 55.6 uA at ff_cold, so the static deck reads 342 and 446 uA there.
+- The DN tail above gives each period a memory of the one before. The static slope does not show it, and no bench measures its effect on the loop's noise yet.
+- With the pump off, OUT above 0.80 V at ss_hot conducts backwards through the UP cascode and source into the leakage drain: the static deck gives 31 nA out of the filter at 0.90 V, against 1.0 nA at 0.60 V.
+- A loop that rails high pumps OUT towards VCC. The DN and offset cascodes, whose bulk is VSS, and the preset switches would then see more than 1.32 V. In normal operation at ff_cold (OUT 0.30 to 0.90 V, every switch state and preset, and the bench's transient at 0.30 and 0.90 V) the analog devices see at most 1.07 V (MPUC, drain to source) and the logic gates 1.29 V while they switch (hand checks of the schematic).
