@@ -16,11 +16,39 @@ STOP = 14e-9
 HAND_VDD = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26}
 
 
-def swing_pct(time, value, vdd, start):
-    """Peak-to-peak of value after start, as a share of vdd in percent."""
+def settled_levels(time, value, level, start, share=0.5, points=41):
+    """Settled high and low of each whole cycle after start.
+
+    A level is the median over the middle share of its half cycle (between crossings of level),
+    so the overshoot next to each edge does not count.
+    """
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    rises = rises[rises >= start]
+    cycles = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise waves.MeasurementError("cycle without exactly one falling edge")
+        halves = []
+        for begin, end in ((first, fall[0]), (fall[0], second)):
+            margin = (1 - share) / 2 * (end - begin)
+            grid = np.linspace(begin + margin, end - margin, points)
+            halves.append(float(np.median(np.interp(grid, time, value))))
+        cycles.append(halves)
+    if not cycles:
+        raise waves.MeasurementError("no whole cycle after settling")
+    return np.array(cycles)
+
+
+def swing_pct(time, value, vdd, start, least_periods=4):
+    """Worst settled high less settled low of a cycle after start, as a share of vdd in percent."""
     if not vdd > 0:
         raise waves.MeasurementError(f"supply {vdd!r} is not positive")
-    return 100.0 * waves.swing(time, value, start=start) / vdd
+    levels = settled_levels(time, value, vdd / 2, start)
+    if len(levels) < least_periods:
+        raise waves.MeasurementError("too few periods after settling for a swing")
+    return 100.0 * float(np.min(levels[:, 0] - levels[:, 1])) / vdd
 
 
 def duty_pct(time, value, vdd, start, least_periods=4):
@@ -101,6 +129,7 @@ def main():
 
     current = -waves.average(vectors["time"], vectors["i(vdd)"], SETTLE, vectors["time"][-1])
     results["current_ma"] = 1e3 * current
+    results["peak_to_peak_pct"] = 100.0 * waves.swing(vectors["time"], vectors["clkout"], start=SETTLE) / vdd
 
     for name, value in results.items():
         if not math.isfinite(value):

@@ -71,7 +71,40 @@ def test_swing_ignores_start_up():
     time, value = square(0.5)
     value = np.where(time < 1e-9, 3.0, value)
     assert outbuf.swing_pct(time, value, 1.2, 2e-9) == pytest.approx(100, abs=0.01)
-    assert outbuf.swing_pct(time, value, 1.2, 0) > 200
+
+
+def test_swing_leaves_out_overshoot():
+    time, value = square(0.5)
+    phase = (time / PERIOD) % 1
+    spikes = 0.15 * ((phase > 0.02) & (phase < 0.06)) - 0.15 * ((phase > 0.52) & (phase < 0.56))
+    assert outbuf.swing_pct(time, value + spikes, 1.2, 2e-9) == pytest.approx(100, abs=0.01)
+    assert outbuf.swing_pct(time, value + spikes, 1.2, 2e-9) < waves.swing(time, value + spikes, 2e-9) / 1.2 * 100
+
+
+@pytest.mark.parametrize("cycle", [8, 25])
+def test_swing_takes_the_worst_cycle(cycle):
+    time, value = square(0.5)
+    short = (time >= cycle * PERIOD) & (time < (cycle + 0.5) * PERIOD)
+    value = np.where(short, np.minimum(value, 0.9), value)
+    assert outbuf.swing_pct(time, value, 1.2, 2e-9) == pytest.approx(75, abs=0.01)
+
+
+def test_swing_of_unsettled_sine_is_below_its_peaks():
+    time = np.linspace(0, 30 * PERIOD, 30 * 400 + 1)
+    value = 0.6 - 0.6 * np.cos(2 * np.pi * time / PERIOD)
+    assert outbuf.swing_pct(time, value, 1.2, 2e-9) == pytest.approx(100 * np.sin(3 * np.pi / 8), abs=0.2)
+
+
+def test_swing_needs_periods_after_settling():
+    time, value = square(0.5)
+    with pytest.raises(waves.MeasurementError):
+        outbuf.swing_pct(time, value, 1.2, start=time[-1] - 2 * PERIOD)
+
+
+def test_swing_fails_on_stuck_output():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(waves.MeasurementError):
+        outbuf.swing_pct(time, np.full(time.shape, 1.2), 1.2, 2e-9)
 
 
 def test_swing_against_corner_supply():

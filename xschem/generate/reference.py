@@ -9,7 +9,7 @@ def keeper(s, a, y, rail, note=None):
 def refdiv2():
     s = ReferenceSheet("refdiv2", [("REFIN", "in"), ("EN", "in"), ("PS0", "in"), ("PS1", "in"),
                                    ("PH0", "out"), ("PH90", "out"), ("PH180", "out"), ("PH270", "out"),
-                                   ("GATE", "out"), ("VDD", "inout"), ("VSS", "inout")])
+                                   ("GATE", "out"), ("STB", "out"), ("VDD", "inout"), ("VSS", "inout")])
 
     s.remark("Junction areas are left at 0, so the kit MOS model computes as, ad, ps and pd from w and ng "
              "(pre-layout).")
@@ -62,13 +62,36 @@ def refdiv2():
                               "slave and PS1 the polarity.")
     s.inv("PS0", "PS0B", "0.5u", "1u")
     s.inv("PS1", "PS1B", "0.5u", "1u")
-    s.tgate("PH0", "LO", "PS0B", "PS0", "2u", "4u", note="GATE: offset switch, about 10 fF")
+    s.tgate("PH0", "LO", "PS0B", "PS0", "2u", "4u", note="drives only the delay resistor")
     s.tgate("PH90", "LO", "PS0", "PS0B", "2u", "4u")
     s.tgate("PH180", "HI", "PS0B", "PS0", "2u", "4u")
     s.tgate("PH270", "HI", "PS0", "PS0B", "2u", "4u")
-    s.tgate("LO", "GATE", "PS1B", "PS1", "2u", "4u")
-    s.tgate("HI", "GATE", "PS1", "PS1B", "2u", "4u")
-    s.wire_loads(("PS0B", "2f"), ("PS1B", "2f"), ("LO", "1f"), ("HI", "1f"), ("GATE", "3f"))
+    s.tgate("LO", "SEL", "PS1B", "PS1", "2u", "4u")
+    s.tgate("HI", "SEL", "PS1", "PS1B", "2u", "4u")
+    s.wire_loads(("PS0B", "2f"), ("PS1B", "2f"), ("LO", "1f"), ("HI", "1f"), ("SEL", "1f"))
+
+    s.section("GATE DELAY AND BUFFER", "The window is delayed by about 0.85 ns at tt, so that the centre "
+                                       "of the offset current meets that of the mean pump pulse, which "
+                                       "the PFD starts about 0.3 ns after PH0. An RC of kit passives "
+                                       "sets the delay, because it spreads less over the corners than "
+                                       "a gate chain (1.6 against 2.0 from ff_cold to ss_hot) and "
+                                       "delays both edges alike.")
+    s.resistor("SEL", "GD", "0.5e-6", "38e-6", note="delay: 20 k")
+    s.capacitor("GD", "VSS", "4.2e-6", "4.2e-6", note="delay: 27 fF, beside the resistor's and the "
+                                                       "inverter's own")
+    s.inv("GD", "GDB", "1u", "1u", note="trip point a little under vdd/2, which widens the window "
+                                        "back to half a period")
+    s.inv("GDB", "GATE", "4u", "8u", note="buffer: pump offset logic and 20 fF of wire")
+    s.wire_loads(("GD", "1f"), ("GDB", "1f"), ("GATE", "3f"))
+
+    s.section("STROBE", "PH90 through an RC and two inverters. STB rises about 1.1 ns after PH90, 3.6 ns "
+                        "after PH0, so the lock detector samples after the longest legal UP pulse at "
+                        "ss_hot and before 4 ns at every corner.")
+    s.resistor("PH90", "SD", "0.5e-6", "38e-6", note="delay: 20 k")
+    s.capacitor("SD", "VSS", "5.5e-6", "5.5e-6", note="delay: 46 fF")
+    s.inv("SD", "SDB", "0.5u", "1.2u")
+    s.inv("SDB", "STB", "1u", "2u", note="lock detector clock")
+    s.wire_loads(("SD", "1f"), ("SDB", "1f"), ("STB", "3f"))
 
     s.write(__file__)
 

@@ -43,3 +43,12 @@ With the synchronizer reduced to one flop (master inverter 1/2 um) and the INN c
 
 - Cause: the master stage was too weak to settle the slave node within half a period at ss_hot. The short first pulse came from the NAND, whose internal node stayed charged while G was low because CK drove the upper device.
 - Fix: master transmission gate and inverter 2/4 um, and CK on the NAND device next to VSS. Every pulse is then 193.9 to 200.5 ps wide at tt, ss_hot and ff_cold, also with EN stepped at eight points 50 ps apart across the period at ss_hot and ff_cold.
+
+## Swing read from the overshoot
+
+The first bench gave swing_pct 105.4 (tt), 104.8 (ss_hot) and 104.8 (ff_cold), above the supply (design review entry D9).
+
+- Cause: the figure was the global maximum less the minimum after settling, which counts the bump that the next input edge couples onto CLKOUT through the final stage's gate-drain capacitance.
+- Fix: each half cycle between crossings of vdd/2 gives a settled level, the median over its middle half, and swing_pct is the worst high less low of any cycle. Hand runs of bench/outbuf.py now give 99.7 % (tt), 100.4 % (ss_hot) and 99.9 % (ff_cold), with duty_pct 49.5, 50.2 and 49.2. The old figure is still printed as peak_to_peak_pct.
+
+At ss_hot the settled level reads a little above vdd, because at 2.52 GHz the coupled bump of the next edge reaches the middle of the half cycle.
