@@ -2,6 +2,16 @@
 
 .subckt divider CKP CKN P0 P1 P2 P3 DIV IB_DIV IB_RET VDD VSS
 
+* TIMING AT THE PORTS
+* P written after DIV edge k sets the length of the cycle from edge k + 1 to edge k + 2.
+* P may change from 0.1 ns to 2.0 ns after DIV rises. Every cell closes its P latch when its own
+* modulus signal rises (the first cell on MOD1), and the first of them closes at least 3.0 ns after
+* DIV rises at every corner and temperature of the divider bench (3.1 ns at ff_cold, ratio 21 at
+* 2.52 GHz). The bench writes P 0.1 ns after DIV at 2.40 GHz and 2.0 ns after it at 2.52 GHz.
+* DIV rises 0.29 ns (ff_cold) to 0.36 ns (ss_hot) after the rising clock edge at which the retiming
+* flip-flop takes the first cell's modulus pulse. That edge is the last clock edge of the cycle, because
+* the delay stays under one period. The divider bench prints the delay as div_delay_ps.
+
 * FIRST CELL AT THE OSCILLATOR RATE
 xfirst CKP CKN P0 MOD1 OUT0P OUT0N MOD0P MOD0N IB_DIV VDD VSS div23_cml
 
@@ -9,10 +19,6 @@ xfirst CKP CKN P0 MOD1 OUT0P OUT0N MOD0P MOD0N IB_DIV VDD VSS div23_cml
 xclock1 OUT0N OUT0P CK1 VDD VSS cml2cmos
 
 * TSPC CELLS
-* Every cell latches its P bit when its own modulus signal rises, and has used it by 0.3 ns after
-* DIV rises. MOD3 rises about 5.2 ns before the next DIV edge at tt, so P must settle within about
-* 3 ns of DIV rising at ratio 21 and 2.52 GHz. The logic writes P about 0.1 ns after DIV rises.
-* P written after DIV edge k sets the length from edge k + 1 to edge k + 2.
 xcell1 CK1 P1 MOD2 CK2 MOD1 VDD VSS div23_tspc
 xcell2 CK2 P2 MOD3 CK3 MOD2 VDD VSS div23_tspc
 xcell3 CK3 P3 VDD CK4 MOD3 VDD VSS div23_tspc

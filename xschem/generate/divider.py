@@ -1,9 +1,8 @@
 from writer import DividerSheet
 
 JUNCTION = "MOS junction areas (as, ad, ps, pd) are left at 0, so the kit's model computes them from w and ng"
-CLOCK_W = "12u"
-DATA_W = "10u"
-LOAD = "rppd 1u x 3.6u, about 1 kohm: 0.4 V swing at 0.4 mA"
+LOAD = "rppd 1u x 4.5u, about 1.25 kohm: 0.5 V swing at 0.4 mA, which the first cell needs at ss_hot"
+RETIME_STAGES = 4
 
 
 # BUILDING BLOCKS
@@ -13,38 +12,70 @@ def inverter(cell, name, a, y, wp="1u", wn="0.5u", note=None):
     cell.nmos(f"MN{name}", y, a, "VSS", wn)
 
 
-def cml_latch(cell, tag, sample, hold, dp, dn, outp, outn, bias, steal=None, steal_width=2):
+def cml_latch(cell, tag, sample, hold, dp, dn, outp, outn, bias, steal=None, steal_width=2, half=False):
     tail, smp, hld = f"{tag}_TAIL", f"{tag}_SAMPLE", f"{tag}_HOLD"
-    cell.nmos(f"M{tag}T", tail, bias, "VSS", "4u", l="0.5u", m=8, note="tail: 8 x the diode, 0.4 mA")
-    cell.nmos(f"M{tag}CS", smp, sample, tail, CLOCK_W, note="clock pair: wide, so the tail keeps about 0.2 V")
-    cell.nmos(f"M{tag}CH", hld, hold, tail, CLOCK_W)
-    cell.nmos(f"M{tag}DP", outn, dp, smp, DATA_W, note="wide: switches fully on a 0.4 V input")
-    cell.nmos(f"M{tag}DN", outp, dn, smp, DATA_W)
+    share = 0.5 if half else 1.0
+
+    def width(microns):
+        return f"{microns * share:g}u"
+
+    cell.nmos(f"M{tag}T", tail, bias, "VSS", "4u", l="0.5u", m=int(8 * share),
+              note=f"tail: {8 * share:g} x the diode, {0.4 * share:g} mA")
+    cell.nmos(f"M{tag}CS", smp, sample, tail, width(12),
+              note="clock pair: half the first cell's, a light load on the last clock buffer" if half
+              else "clock pair: wide, so the tail keeps about 0.2 V")
+    cell.nmos(f"M{tag}CH", hld, hold, tail, width(12))
+    cell.nmos(f"M{tag}DP", outn, dp, smp, width(10),
+              note="half the first cell's, a light load on the modulus output" if half
+              else "wide: switches fully on a 0.4 V input")
+    cell.nmos(f"M{tag}DN", outp, dn, smp, width(10))
     if steal:
-        cell.nmos(f"M{tag}S", outp, steal, smp, f"{10 * steal_width}u",
+        cell.nmos(f"M{tag}S", outp, steal, smp, width(10 * steal_width),
                   note=f"{steal_width} x the data device: forces a low")
-    cell.nmos(f"M{tag}HP", outn, outp, hld, "8u", note="hold pair: loop gain above 1 at ss_hot")
-    cell.nmos(f"M{tag}HN", outp, outn, hld, "8u")
-    cell.resistor(f"R{tag}P", "VDD", outp, "1e-6", "3.6e-6", note=LOAD)
-    cell.resistor(f"R{tag}N", "VDD", outn, "1e-6", "3.6e-6")
+        cell.nmos(f"M{tag}SD", outn, steal, outn, width(5 * steal_width),
+                  note="dummy, half width with drain and source on the other output: the steal gate's "
+                       "overlap and junction load land on both sides alike")
+    cell.nmos(f"M{tag}HP", outn, outp, hld, width(8), note="hold pair: loop gain above 1 at ss_hot")
+    cell.nmos(f"M{tag}HN", outp, outn, hld, width(8))
+    load = "4.5e-6" if not half else "7.2e-6"
+    cell.resistor(f"R{tag}P", "VDD", outp, "1e-6", load,
+                  note=LOAD if not half else "rppd 1u x 7.2u, about 2 kohm: 0.4 V swing at 0.2 mA")
+    cell.resistor(f"R{tag}N", "VDD", outn, "1e-6", load)
     for net in (tail, smp, hld):
         cell.wire_load(net, "1f")
 
 
-def clock_input(cell, port, cap_size):
+def clock_buffer(cell, tag, inp, inn, outp, outn, bias):
+    tail = f"{tag}_TAIL"
+    cell.nmos(f"M{tag}T", tail, bias, "VSS", "4u", l="0.5u", m=4, note="tail: 4 x the diode, 0.2 mA")
+    cell.nmos(f"M{tag}P", outn, inp, tail, "6u", note="switches fully on the weak clock from vcobuf")
+    cell.nmos(f"M{tag}N", outp, inn, tail, "6u")
+    cell.resistor(f"R{tag}P", "VDD", outp, "1e-6", "7.2e-6", note="about 2 kohm: 0.4 V swing at 0.2 mA")
+    cell.resistor(f"R{tag}N", "VDD", outn, "1e-6", "7.2e-6")
+    cell.wire_load(tail, "1f")
+    cell.wire_loads((outp, "2f"), (outn, "2f"))
+
+
+def clock_bias(cell, port):
     cell.nmos("MBIAS", port, port, "VSS", "4u", l="0.5u", note="bias diode, about 0.47 V at 50 uA")
     cell.resistor("RBIASTOP", "VDD", "CKBIAS", "0.5e-6", "38.2e-6",
                   note="20 kohm over 40 kohm: clock bias at 2/3 of VDD")
     cell.resistor("RBIASBOTTOM", "CKBIAS", "VSS", "0.5e-6", "76.7e-6")
-    for side in ("P", "N"):
-        first = side == "P"
-        cell.capacitor(f"CCK{side}", f"CK{side}", f"CK{side}_GATE", cap_size,
-                       note="keeps the clock pair saturated: a DC-coupled clock left the on device in triode"
-                       if first else None)
-        cell.resistor(f"RCK{side}", "CKBIAS", f"CK{side}_GATE", "0.5e-6", "19e-6",
-                      note="10 kohm: corner well below the divider output rate" if first else None)
-        cell.wire_load(f"CK{side}_GATE", "3f")
     cell.wire_load("CKBIAS", "2f")
+
+
+def clock_coupling(cell, inputs, outputs, cap_size, note):
+    for index, (source, gate) in enumerate(zip(inputs, outputs)):
+        cell.capacitor(f"CAC_{gate}", source, gate, cap_size, note=note if index == 0 else None)
+        cell.resistor(f"R{gate}", "CKBIAS", gate, "0.5e-6", "19e-6",
+                      note="10 kohm: corner well below the divider output rate" if index == 0 else None)
+        cell.wire_load(gate, "3f")
+
+
+def clock_input(cell, port, cap_size):
+    clock_bias(cell, port)
+    clock_coupling(cell, ("CKP", "CKN"), ("CKP_GATE", "CKN_GATE"), cap_size,
+                   "keeps the clock pair saturated: a DC-coupled clock left the on device in triode")
 
 
 def c2mos_latch(cell, tag, data, enable_low, enable_high, out, width=1):
@@ -76,7 +107,9 @@ def div23_cml():
                                       ("OUTP", "out"), ("OUTN", "out"), ("MODOUTP", "out"), ("MODOUTN", "out"),
                                       ("IB_DIV", "inout"), ("VDD", "inout"), ("VSS", "inout")],
                         notes=[JUNCTION, "P is latched while MODIN is high, so it holds from before the last "
-                                         "count until after the swallow"])
+                                         "count until after the swallow",
+                               "IB_DIV is a voltage over an rppd resistor in the bias cell, so the tails' "
+                               "I R on the rppd loads holds over temperature and the resistor corner"])
     clock_input(cell, "IB_DIV", "20e-6")
     inverter(cell, "MODIN", "MODIN", "MODINB", "4u", "2u",
              note="drives the 20 um steal gate of L3 fast, so a late MODIN still clears before L3 opens")
@@ -98,13 +131,26 @@ def div23_cml():
 
 # RETIMING FLIP-FLOP
 
-def retime_cml():
+def retime_cml(stages=RETIME_STAGES):
     cell = DividerSheet("retime_cml", [("CKP", "in"), ("CKN", "in"), ("DP", "in"), ("DN", "in"),
                                        ("QP", "out"), ("QN", "out"), ("IB_RET", "inout"),
-                                       ("VDD", "inout"), ("VSS", "inout")], notes=[JUNCTION])
-    clock_input(cell, "IB_RET", "14e-6")
-    cml_latch(cell, "MASTER", "CKN_GATE", "CKP_GATE", "DP", "DN", "MIDP", "MIDN", "IB_RET")
-    cml_latch(cell, "SLAVE", "CKP_GATE", "CKN_GATE", "MIDP", "MIDN", "QP", "QN", "IB_RET")
+                                       ("VDD", "inout"), ("VSS", "inout")],
+                        notes=[JUNCTION, "Four clock buffers delay the sampling edge by about 130 ps at tt, so "
+                                         "that the modulus output, which changes one latch delay after the "
+                                         "clock's falling edge, lands midway between setup and hold"])
+    clock_bias(cell, "IB_RET")
+    clock_coupling(cell, ("CKP", "CKN"), ("CKP_IN", "CKN_IN"), "8e-6", "clock buffer input, AC-coupled")
+    cell.heading("clock buffers")
+    nets = ("CKP_IN", "CKN_IN")
+    for stage in range(1, stages + 1):
+        outputs = (f"CKP_B{stage}", f"CKN_B{stage}")
+        clock_buffer(cell, f"B{stage}", *nets, *outputs, "IB_RET")
+        nets = outputs
+    clock_coupling(cell, nets, ("CKP_GATE", "CKN_GATE"), "10e-6",
+                   "keeps the clock pair saturated: a DC-coupled clock left the on device in triode")
+    cell.heading("master and slave, half the first cell's latch: a light load on the modulus output and the buffer")
+    cml_latch(cell, "MASTER", "CKN_GATE", "CKP_GATE", "DP", "DN", "MIDP", "MIDN", "IB_RET", half=True)
+    cml_latch(cell, "SLAVE", "CKP_GATE", "CKN_GATE", "MIDP", "MIDN", "QP", "QN", "IB_RET", half=True)
     for net in ("MIDP", "MIDN", "QP", "QN"):
         cell.wire_load(net, "2f")
     cell.write(__file__)

@@ -1,6 +1,6 @@
 # Divider failures
 
-Each entry below failed in a schematic run and was fixed before the bench was kept. Hand runs used the tt models from bench/spice.py, and the corner runs used `signoff sim`.
+Each entry below failed in a schematic run and was fixed before the bench was kept. Hand runs used the corner models from bench/spice.py, and the corner runs used `signoff sim`.
 
 ## Latches did not switch fully
 
@@ -47,13 +47,41 @@ Once vcobuf existed, the bench drove the divider through its divider branch from
 - Second fix: the steal device of L1 is 3 x the data device (30 um), so a forced low carries half the full swing. With all three steal devices at 30 um, ss_hot passed (108.1 ps) and 125 C at tt passed (117.8 ps), but ff_cold fell to 26.5 ps and -40 C at tt miscounted by up to 3, so L3 and L4 went back to 20 um. ss_hot then gave 112.2 ps and ff_cold 122 ps, both with every count right.
 - The swing from vcobuf stays below the 0.4 V of the CML interface at ss_hot, so the first cell runs with little spare clock amplitude.
 
-## Count error at -40 C on tt models (open)
+## Count error at -40 C on tt models
 
-With the final sizes, `python3 -m bench.divider --temp -40` (tt models, VDD 1.2 V, through vcobuf) measured 31 clock periods for the cycle of ratio 29 at 2.52 GHz. The other nine cycles and all of 2.40 GHz were right, and margin_ps was 109.8.
+With the first-cut sizes, `python3 -m bench.divider --temp -40` (tt models, VDD 1.2 V, through vcobuf) measured 31 clock periods for the cycle of ratio 29 at 2.52 GHz. The other nine cycles and all of 2.40 GHz were right.
 
-- Cause: not yet found. The error is the weight of P1, as in the 2.40 GHz failure at ss_hot above, which points again at the one-period pulse of the first cell's state after a swallow reaching the first TSPC cell through the converter. ff_cold (-40 C, 1.26 V) passes.
-- Next step: probe OUT0P/OUT0N and CK1 in that cycle, then either speed up cml2cmos for a one-period pulse or raise the first cell's swing.
-- A 29-device variant of div23_tspc, tried and not adopted (see below), gives the same error in the same cycle (margin 109.7 ps), which agrees with a cause in the first cell or its converter rather than in the TSPC cells.
+- Cause: the tails of the first cell mirror IB_DIV, which came from a beta multiplier whose current falls when cold, so the cell's swing fell to 0.21 to 0.23 V at tt and -40 C. A steal device's gate-drain kick then weakened the held swallow state, and a runt on CK1 added two oscillator periods to the cycle.
+- Fix: the bias cell now gives IB_DIV and IB_RET as a voltage over an rppd resistor, flat over temperature, so the tails' I R on the rppd loads holds at both ends and at every resistor corner. The divider cells build on that and keep their simple diode mirrors. A hand run of the new bench at tt and -40 C with the new bias cell and the first-cut divider cells counted every cycle right at both frequencies with no runt, and IB_RET was 50.8 uA (schematic).
+- Each steal device (L1, L3, L4) now has a dummy of half its width on the other output, with drain and source both on that node. The steal gate's overlap and junction load then land on both sides alike, and its kick is common mode.
+- The bench now fails on any runt on the clock chain (vcobuf output, first-cell state, CK1 to CK4) and on the output path (modulus output, retimed output, DIV).
+
+## Retiming margin under the push-out definition
+
+The retiming margin was first taken as the distance from a data crossing to the nearest clock edge. Measured instead as the extra data delay at which the flip-flop's clock-to-Q pushes out by 10 %, the first-cut retime_cml had no setup margin left: at tt its clock-to-Q with the data as it arrives was already 10 % over the flip-flop's own (54 ps), and the new bench gave setup margins of -1 ps at 25 C and +4 ps at -40 C against hold margins of 240 to 255 ps (hand runs on tt models, schematic).
+
+- Cause: the modulus output leaves L3 one latch delay (about 80 ps at tt) after the clock's falling edge and rises slowly (about 180 ps from 10 to 90 %), and the flip-flop samples it at the next rising edge, half a period later. The flip-flop's master then has too little time to settle, while the hold side has almost a whole period.
+- Fix: the flip-flop's clock passes through four CML buffers of 0.2 mA each, which delay the sampling edge by about 130 ps at tt, and its latches are half the first cell's (0.2 mA, 2 kohm), which lightens the modulus output and the last buffer. Because the buffers are CML stages like L3, their delay follows L3's over the corners.
+- Tried first: one buffer of 0.3 mA with a 4 um pair, driving the full-size latches through the 14 um coupling capacitors, attenuated the clock to 0.2 V differential, and the setup margin fell to -23 ps at tt. Two buffers with half-size latches gave 94 ps of setup margin at tt, and three gave 59 ps at ss_hot (hand runs, schematic).
+
+With four buffers, `signoff sim signoff/sikor.toml divider` (schematic, every count right and no runt) gave:
+
+| Corner | Setup margin (ps) | Hold margin (ps) | margin_ps | div_delay_ps |
+|---|---|---|---|---|
+| tt | 142.6 | 129.0 | 129.0 | 321.1 |
+| ss_hot | 130.6 | 109.1 | 109.1 | 359.9 |
+| ff_cold | 151.6 | 138.9 | 138.9 | 285.7 |
+| tt, -40 C | 147.1 | 131.8 | 131.8 | 326.0 |
+| tt, 125 C | 102.2 | 99.2 | 99.2 | 317.5 |
+
+The margins are those at 2.52 GHz, the lower of the two frequencies' in every row. A hold margin is the last clean point of the sweep when the next point takes the data at the wrong edge, so it can read up to one fine step (about 16 ps) low.
+
+## First cell at ss_hot with the flat bias currents
+
+With the bias cell's flat currents, IB_DIV is 44.6 uA at ss_hot, where the beta multiplier gave 58 uA, so each tail carried 0.36 mA against 0.46 mA, and the clock from vcobuf fell to 0.22 V differential. The first bench run at ss_hot gave cycles of 4 to 7 clock periods and runts on the first cell's output (hand run of the new bench, schematic).
+
+- Cause: the swing on the 1 kohm loads fell with the tail current, by about a fifth, and the hold pairs no longer regenerated the state within one period of the weak clock. The swing rather than the speed decided it: more tail current with the load cut to keep the swing still failed (below).
+- Fix: the first cell's loads are 1.25 kohm (rppd 1 um by 4.5 um), a 0.5 V swing at 0.4 mA. In 30 ns runs at ss_hot, removing the dummies did not help, 8 um clock devices made it worse, and a 10 x tail with the load cut to keep 0.4 V gave no DIV edge at all, while both a 10 x tail at 1 kohm and the 1.25 kohm load counted right.
 
 ## Operating point did not converge
 
@@ -68,6 +96,7 @@ The first full bench placed the first P change after the third divider edge. At 
 
 - Cause: the divider gives four short cycles while its state settles after power-up, so the third edge belonged to the start-up.
 - Fix: the lead run now takes its anchor from the first edge that follows two whole cycles of ratio 24.
+- The bench has since dropped the lead run. Its modulus logic is held in reset for 4 ns and then steps P on every DIV edge, and every cycle from the first DIV edge after the reset is judged.
 
 ## Smaller divider cells tried and not adopted
 
@@ -76,9 +105,9 @@ To speed up the loop simulation we tried cells with fewer devices. None of them 
 - div23_tspc at 28 devices, with the two first stages sharing one clocked PMOS, divided by 16 at ratio 24 (tt lead run): while CK was high the falling modulus output connected a charged inner stack node to the first-stage output, which discharged the precharged second stage. With a clocked PMOS for each first stage (29 devices) the divider bench passed at tt, ss_hot and ff_cold (116.4, 111.9 and 122 ps, schematic).
 - div23_cml at 30 and 36 devices, with the P gating moved into L1 as a series steal device, passed tt but not ss_hot: a 50 mV limit cycle in the L1 and L2 loop at 30 devices, and lost cycles after a swallow at 36. The series stack probably steals too little current for the weak ss_hot clock (not confirmed by a probe).
 
-## P window shorter than the divider netlist states (open)
+## P window shorter than the divider netlist states
 
-The divider netlist states that P may change from DIV rising until 1 ns before the next DIV edge. A hand run at tt and 2.40 GHz with every P change placed 1 ns before the next DIV edge miscounted most cycles by 2 to 8 periods, with the TSPC cells of the design as well as with the 29-device variant. The same run with every change at DIV rising (2.52 GHz) counted right.
+The divider netlist stated that P may change from DIV rising until 1 ns before the next DIV edge. A hand run at tt and 2.40 GHz with every P change placed 1 ns before the next DIV edge miscounted most cycles by 2 to 8 periods, with the TSPC cells of the design as well as with the 29-device variant.
 
 - Cause: every TSPC cell latches its P bit when its own modulus output rises. At tt that is 0.7 ns (MOD1), 2.1 ns (MOD2) and 5.2 ns (MOD3) before the next DIV edge, so P3 must settle about 5.5 ns before that edge. With ratio 21 at 2.52 GHz this leaves about 3 ns after DIV rises.
-- Fix: not made. The bench writes P 0.3 ns after DIV rises and passes. The statement in the divider netlist should give the measured limit, or the P latches of the later cells should close later.
+- Fix: the divider netlist now states the window from the bench, 0.1 ns to 2.0 ns after DIV rises. The bench writes P at 0.1 ns in its 2.40 GHz run and at 2.0 ns in its 2.52 GHz run, and fails when the first P latch of a cycle closes earlier than 2.0 ns after DIV rises.
