@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics cosim rtl test clean
+.PHONY: all netlists schematics cosim rtl test loop-whole crossings clean
 
 all: netlists cosim rtl
 
@@ -30,6 +30,14 @@ schematics:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# The whole transistor loop settling at tt, about two hours on one core; outside CI.
+loop-whole: all
+	$(PYTHON) -m bench.loop --whole
+
+# Shortest block benches at the crossing corners, about 40 core-minutes on three cores; outside CI.
+crossings: netlists
+	$(PYTHON) -m bench.crossings
 
 clean:
 	rm -rf build

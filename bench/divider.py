@@ -457,7 +457,8 @@ xdiv ckp ckn p0 p1 p2 p3 div ib_div ib_ret vdd 0 divider
 xpfd 0 div vdd up upb dn dnb vdd 0 pfd
 
 * rshunt gives the dynamic nodes of the TSPC cells a DC path, so the operating point converges.
-.option method=trap rshunt=1e10
+* At 1e10 it did not converge on ff models at 125 C and 1.14 V.
+.option method=trap rshunt=1e9
 .control
 set filetype=binary
 tran {period / STEPS_PER_PERIOD:.4e} {stop:.4e} 0 {period / STEPS_PER_PERIOD:.4e}
@@ -736,4 +737,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, waves.MeasurementError, DividerError, ValueError, KeyError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
