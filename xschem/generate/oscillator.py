@@ -6,13 +6,14 @@ JUNCTION = "MOS junction areas are left at 0, so the PDK subcircuit computes the
 VCO = dict(
     nx=4, cbase="10u", rbase_l="3.6u", rt_l="5.5u", re_l="7.5u",
     tail_w="10u", tail_m=60, rd_l="15u", rl_l="29u", chold="10u", ctg="20u",
-    cvar_c="26u", var_w="10u", var_l="1u", var_m=3, rvar_l="9.5u",
+    cvar_c="26u", var_w="10u", var_l="1u", var_m=3, rvar_l="3.8u",
     cfix="51u", cfix_m=1, cunit="10u", sw_w="40u", sw_ng=8, rbank_l="100u",
 )
-BIAS = dict(n_w="4u", n_l="1u", n_k=4, rs_l="9u", p_w="8u", p_l="1u",
-            seg=[("LT", "VBVAR", "4.5u"), ("VBVAR", "VHI", "5.98u"), ("VHI", "VMID", "3.48u"),
+BIAS = dict(core_m=2, core_k=8, rcore_l="46.28u", ctat_m=4, follower_m=8, rctat_l="57.61u", ptat_m=3,
+            p_w="8u", p_l="2u", out_m=2, vco_w="8.2u", vco_m=15, replica_m=30, offset_m=2, rvar_l="8.7u",
+            seg=[("LT", "LM", "4.5u"), ("LM", "VHI", "5.98u"), ("VHI", "VMID", "3.48u"),
                  ("VMID", "VLO", "3.48u"), ("VLO", "VSS", "10.98u")])
-BUFFER = dict(cc="8u", pair_w="8u", rl_l="2.4u", tail_m=24)
+BUFFER = dict(cc="8u", vgb_l="38u", div_w="16u", div_m=36, div_rl_l="2.4u", out_w="8u", out_m=12, out_rl_l="4.8u")
 
 
 # DEVICE ENTRIES
@@ -140,9 +141,10 @@ def vco(p=VCO):
           nmos("M7", p["var_w"], p["var_l"], "VP", "VG", "VP", ng=2, m=p["var_m"], rf=True,
                note="varactor: gate at VBVAR, channel at VCTRL"),
           nmos("M8", p["var_w"], p["var_l"], "VN", "VG", "VN", ng=2, m=p["var_m"], rf=True),
-          rppd("R5", "0.5u", p["rvar_l"], "VCTRL", "VP", note="5 kohm feed, pole near 25 MHz"),
+          rppd("R5", "0.5u", p["rvar_l"], "VCTRL", "VP",
+               note="2 kohm feed: the channel bias settles in 4 ns after a start or band change"),
           rppd("R6", "0.5u", p["rvar_l"], "VCTRL", "VN"),
-          rppd("R7", "0.5u", "3.6u", "VBVAR", "VG", note="VBVAR feed 2 kohm"),
+          rppd("R7", "0.5u", "1u", "VBVAR", "VG", note="VBVAR feed 500 ohm: the port stays close to a series R and C"),
           cmim("C7", "30u", "30u", "VG", "VSS", note="VG decoupling, a virtual ground")]
 
     # fixed tank capacitance
@@ -180,39 +182,69 @@ def vco(p=VCO):
 
 def bias(b=BIAS):
     d = []
+    unit = dict(w="10u", l="1u")
 
-    # core
-    d += [nmos("M1", b["n_w"], b["n_l"], "NG", "NG", "VSS", note="beta multiplier, K = 4"),
-          nmos("M2", b["n_w"], b["n_l"], "PG", "NG", "RS", m=b["n_k"]),
-          rppd("R1", "1u", b["rs_l"], "RS", "VSS", note="sets 50 uA"),
+    # PTAT core
+    d += [nmos("M1", unit["w"], unit["l"], "NG", "NG", "VSS", m=b["core_m"],
+               note="PTAT core diode, weak to moderate inversion"),
+          nmos("M2", unit["w"], unit["l"], "PG", "NG", "RS", m=b["core_m"] * b["core_k"],
+               note="K = 8: R1 carries the gate-source difference, about 80 mV at 25 C"),
+          rppd("R1", "1u", b["rcore_l"], "RS", "VSS", note="12 kohm, Ip about 6.5 uA, proportional to T / R"),
           pmos("M3", b["p_w"], b["p_l"], "NG", "PG", "VDD"),
-          pmos("M4", b["p_w"], b["p_l"], "PG", "PG", "VDD", note="PMOS diode"),
+          pmos("M4", b["p_w"], b["p_l"], "PG", "PG", "VDD", note="PMOS diode, L 2 um for mirror accuracy"),
           cmim("C1", "10u", "10u", "PG", "VDD", note="mirror gate filter")]
 
+    # CTAT part: VGS of M6 across R7
+    d += [pmos("M5", b["p_w"], b["p_l"], "B", "PG", "VDD", note="Ip into M6"),
+          nmos("M6", unit["w"], unit["l"], "B", "A", "VSS", m=b["ctat_m"],
+               note="its VGS at Ip falls by about 0.7 mV/K"),
+          nmos("M7", unit["w"], unit["l"], "SG", "B", "A", m=b["follower_m"],
+               note="follower closes the loop, B stays 0.7 V below VDD at tt -40 C"),
+          rppd("R7", "1u", b["rctat_l"], "A", "VSS", note="15 kohm, the CTAT half of the sum")]
+
+    # sum: CTAT + PTAT, each over an rppd resistor
+    d += [nmos("M8", unit["w"], unit["l"], "SG", "NG", "VSS", m=b["ptat_m"],
+               note="PTAT half, 1.5 Ip: the sum times R is flat over temperature"),
+          pmos("M9", b["p_w"], b["p_l"], "SG", "SG", "VDD", note="sum diode, 25 uA")]
+
     # outputs
-    d += [pmos("M5", b["p_w"], b["p_l"], "IB_VCO", "PG", "VDD", m=2, note="100 uA"),
-          pmos("M6", b["p_w"], b["p_l"], "IB_BUF", "PG", "VDD", note="50 uA each"),
-          pmos("M7", b["p_w"], b["p_l"], "IB_DIV", "PG", "VDD"),
-          pmos("M8", b["p_w"], b["p_l"], "IB_RET", "PG", "VDD"),
-          pmos("M9", b["p_w"], b["p_l"], "IB_CP", "PG", "VDD")]
+    d += [pmos("M10", b["vco_w"], b["p_l"], "IB_VCO", "PG", "VDD", m=b["vco_m"],
+               note="100 uA from the core, PTAT: the coil loses Q when hot"),
+          pmos("M11", b["p_w"], b["p_l"], "IB_BUF", "SG", "VDD", m=b["out_m"],
+               note="50 uA each, I R of rppd flat"),
+          pmos("M12", b["p_w"], b["p_l"], "IB_DIV", "SG", "VDD", m=b["out_m"]),
+          pmos("M13", b["p_w"], b["p_l"], "IB_RET", "SG", "VDD", m=b["out_m"]),
+          pmos("M14", b["p_w"], b["p_l"], "IB_CP", "SG", "VDD", m=b["out_m"])]
 
     # start-up and enable
-    d += [pmos("M10", "0.5u", "8u", "SX", "ENB", "VDD", note="weak pull-up, start-up sense"),
-          nmos("M11", "1u", "0.5u", "SX", "NG", "VSS"),
-          nmos("M12", "1u", "0.13u", "SX", "ENB", "VSS"),
-          nmos("M13", "1u", "0.5u", "PG", "SX", "VSS", note="start-up kick into the PMOS diode"),
-          pmos("M14", "1u", "0.13u", "PG", "EN", "VDD", note="off: mirrors held off"),
-          nmos("M15", "1u", "0.13u", "NG", "ENB", "VSS"),
-          nmos("M16N", "1u", "0.13u", "ENB", "EN", "VSS"),
-          pmos("M16P", "2u", "0.13u", "ENB", "EN", "VDD")]
+    d += [pmos("M20", "0.5u", "8u", "SX", "ENB", "VDD", note="weak pull-up, start-up sense"),
+          nmos("M21", unit["w"], unit["l"], "SX", "NG", "VSS", note="half of Ip pulls SX low once running"),
+          nmos("M22", "1u", "0.13u", "SX", "ENB", "VSS"),
+          nmos("M23", "1u", "0.5u", "PG", "SX", "VSS", note="start-up kick into the PMOS diode"),
+          pmos("M24", "1u", "0.13u", "PG", "EN", "VDD", note="off: mirrors held off"),
+          pmos("M25", "1u", "0.13u", "SG", "EN", "VDD"),
+          nmos("M26", "1u", "0.13u", "NG", "ENB", "VSS"),
+          nmos("M27", "1u", "0.13u", "B", "ENB", "VSS"),
+          nmos("M28N", "1u", "0.13u", "ENB", "EN", "VSS"),
+          pmos("M28P", "2u", "0.13u", "ENB", "EN", "VDD")]
+
+    # varactor bias: VMID + VGS(M30) + offset
+    d += [nmos("M30", unit["w"], unit["l"], "VBVAR", "VMID", "VS", m=b["replica_m"],
+               note="threshold replica at the varactor's L, weak inversion: about -0.56 mV/K"),
+          rppd("R30", "1u", b["rvar_l"], "VDD", "VBVAR",
+               note="2.3 kohm like R36, so VBVAR = VMID + VGS + R30 I(M15), 0.97 V at tt 25 C"),
+          rppd("R36", "1u", b["rvar_l"], "VS", "VSS"),
+          pmos("M15", b["p_w"], b["p_l"], "VS", "SG", "VDD", m=b["offset_m"],
+               note="50 uA of the sum: a flat 0.12 V offset")]
 
     # reference ladder
-    d += [pmos("M17", "20u", "0.13u", "LT", "ENB", "VDD", note="ladder switch")]
+    d += [pmos("M31", "20u", "0.13u", "LT", "ENB", "VDD", note="ladder switch")]
     for index, (top, bottom, length) in enumerate(b["seg"]):
-        d.append(rppd(f"R{2 + index}", "0.5u", length, top, bottom,
-                      note="ladder 24 units of 650 ohm: VLO 9, VMID 12, VHI 15, VBVAR 20" if index == 0 else ""))
+        d.append(rppd(f"R{31 + index}", "0.5u", length, top, bottom,
+                      note="ladder 24 units of 650 ohm: VLO 9, VMID 12, VHI 15" if index == 0 else ""))
 
-    d += wire_loads(10, [("NG", "2f"), ("PG", "3f"), ("RS", "1f"), ("SX", "1f")])
+    d += wire_loads(40, [("NG", "2f"), ("PG", "3f"), ("RS", "1f"), ("SX", "1f"), ("A", "1f"), ("B", "1f"),
+                         ("SG", "3f"), ("VS", "1f")])
     ports = [("EN", "in"), ("IB_VCO", "out"), ("IB_BUF", "out"), ("IB_DIV", "out"), ("IB_RET", "out"),
              ("IB_CP", "out"), ("VMID", "out"), ("VLO", "out"), ("VHI", "out"), ("VBVAR", "out"),
              ("VDD", "inout"), ("VSS", "inout")]
@@ -229,24 +261,25 @@ def vcobuf(u=BUFFER):
           cmim("C2", u["cc"], u["cc"], "TN", "GN"),
           rppd("R1", "0.5u", "38u", "VGB", "GP", note="gate feed 20 kohm"),
           rppd("R2", "0.5u", "38u", "VGB", "GN"),
-          rppd("R3", "0.5u", "57u", "VDD", "VGB", note="VGB 0.75 V"),
+          rppd("R3", "0.5u", u["vgb_l"], "VDD", "VGB", note="VGB 0.86 V, so the tails keep their headroom at ss_hot"),
           rppd("R4", "0.5u", "96u", "VGB", "VSS"),
           cmim("C3", "20u", "20u", "VGB", "VSS"),
           nmos("M1", "2u", "0.5u", "IB_BUF", "IB_BUF", "VSS", note="IB_BUF diode, 50 uA")]
 
     # divider branch
-    d += [nmos("M2", u["pair_w"], "0.13u", "DIVN", "GP", "SD", note="divider branch 1.2 mA"),
-          nmos("M3", u["pair_w"], "0.13u", "DIVP", "GN", "SD"),
-          nmos("M4", "2u", "0.5u", "SD", "IB_BUF", "VSS", m=u["tail_m"]),
-          rppd("R5", "2u", u["rl_l"], "VDD", "DIVN", note="load 350 ohm, 0.4 V swing"),
-          rppd("R6", "2u", u["rl_l"], "VDD", "DIVP")]
+    d += [nmos("M2", u["div_w"], "0.13u", "DIVN", "GP", "SD",
+               note="divider branch 1.8 mA, wide pair for the small ss_hot tank swing"),
+          nmos("M3", u["div_w"], "0.13u", "DIVP", "GN", "SD"),
+          nmos("M4", "2u", "0.5u", "SD", "IB_BUF", "VSS", m=u["div_m"]),
+          rppd("R5", "2u", u["div_rl_l"], "VDD", "DIVN", note="load 350 ohm, drives the divider's coupling caps"),
+          rppd("R6", "2u", u["div_rl_l"], "VDD", "DIVP")]
 
     # output branch
-    d += [nmos("M5", u["pair_w"], "0.13u", "OUTN", "GP", "SO", note="output branch 1.2 mA"),
-          nmos("M6", u["pair_w"], "0.13u", "OUTP", "GN", "SO"),
-          nmos("M7", "2u", "0.5u", "SO", "IB_BUF", "VSS", m=u["tail_m"]),
-          rppd("R7", "2u", u["rl_l"], "VDD", "OUTN"),
-          rppd("R8", "2u", u["rl_l"], "VDD", "OUTP")]
+    d += [nmos("M5", u["out_w"], "0.13u", "OUTN", "GP", "SO", note="output branch 0.6 mA into the light outbuf input"),
+          nmos("M6", u["out_w"], "0.13u", "OUTP", "GN", "SO"),
+          nmos("M7", "2u", "0.5u", "SO", "IB_BUF", "VSS", m=u["out_m"]),
+          rppd("R7", "2u", u["out_rl_l"], "VDD", "OUTN", note="load 700 ohm, 0.4 V swing"),
+          rppd("R8", "2u", u["out_rl_l"], "VDD", "OUTP")]
 
     d += wire_loads(10, [("GP", "2f"), ("GN", "2f"), ("SD", "2f"), ("SO", "2f"),
                          ("DIVP", "3f"), ("DIVN", "3f"), ("OUTP", "3f"), ("OUTN", "3f")])
