@@ -208,6 +208,10 @@ def pump_deck(header, netlist, text, vdd, vcc, vctrl, first_edge, step=PUMP_STEP
              cp_instance(text),
              f"vsense cp_out 0 {vctrl:.5f}",
              "",
+             "* The receiver idles at its trip point, so the latches could start either way and put",
+             "* ph0 on either reference edge. The phases start from one state in every deck.",
+             f".ic v(ref)=0 v(ph90)=0 v(ph180)={vdd} v(ph270)={vdd}",
+             "",
              ".option method=trap",
              ".control", "set filetype=binary",
              f"tran {step} {stop:.5e} 0 {step}",
@@ -1099,6 +1103,11 @@ def main():
     for name, value in figures.items():
         if value is not None and np.isscalar(value) and np.isfinite(value):
             print(f"{name} = {value:.6g}")
+    # PLOT FOR THE DOCUMENTS
+    title = os.environ.get("SIKOR_RUN", "hand run")
+    model.plot_noise(record, folder / "phase_noise.png",
+                     title=f"Phase noise by source at {corner}, model estimate ({title})")
+
     missing = [name for name in FIGURES if figures.get(name) is None or not np.isfinite(figures[name])]
     if missing:
         print(f"not measured: the model gave no {', '.join(missing)}", file=sys.stderr)

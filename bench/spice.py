@@ -64,10 +64,13 @@ def run(deck, folder, name, timeout=None):
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
     log_path.write_text(done.stdout)
+    # A d_cosim library that does not load only warns, and the run goes on without the logic.
     bad = [line for line in done.stdout.splitlines()
            if line.lower().startswith(("error", "fatal"))
            or "simulation(s) aborted" in line.lower()
-           or "timestep too small" in line.lower()]
+           or "timestep too small" in line.lower()
+           or "unable to open input file" in line.lower()
+           or "mismatched xspice/co-simulator" in line.lower()]
     if done.returncode != 0 or bad:
         tail = "\n".join((bad or done.stdout.splitlines())[-8:])
         raise SimulationError(f"{path}: ngspice failed (exit {done.returncode})\n{tail}")

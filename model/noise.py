@@ -170,7 +170,7 @@ def source_psds(linear):
 
 
 # PLOT
-def plot(linear, path, quantization_psd=None):
+def plot(linear, path, quantization_psd=None, title=None):
     """Output phase noise by source in dBc/Hz, written as a small PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -190,7 +190,7 @@ def plot(linear, path, quantization_psd=None):
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"{linear.inputs.corner}: phase noise by source (model estimate)", fontsize=9)
+    axes.set_title(title or f"{linear.inputs.corner}: phase noise by source (model estimate)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)

@@ -215,11 +215,11 @@ def run(inputs):
     return {name: float(value) for name, value in figures.items()}
 
 
-def plot_noise(inputs, path):
+def plot_noise(inputs, path, title=None):
     """Output phase noise by source at the calibrated trim, as a small PNG."""
     check(inputs)
     measured = phase.PhaseModel(inputs)
     _, code = calibration(measured, inputs)
     icp = loop.trim_current(inputs.icp_a, measured.measured_code, code)
     linear = noise.LinearLoop(inputs, icp, inputs.kvco_hz_per_v, delay_s=inputs.reset_width_s)
-    noise.plot(linear, path)
+    noise.plot(linear, path, title=title)

@@ -65,3 +65,21 @@ def test_ngspice_error_raises(tmp_path):
     deck = "broken deck\nr1 a 0 nosuchvalue\n.tran 1n 1u\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "broken")
+
+
+@pytest.mark.simulator
+def test_a_logic_library_that_does_not_load_fails(tmp_path):
+    deck = "\n".join([
+        "logic library missing",
+        "vclk clk 0 pulse(0 1.2 1n 50p 50p 5n 10n)",
+        "abridge [clk] [d_clk] level",
+        ".model level adc_bridge in_low=0.6 in_high=0.6",
+        "alogic [d_clk] [d_out] missing",
+        '.model missing d_cosim simulation="ivlng" sim_args=["' + str(tmp_path / "Lib/none.vvp") + '"]',
+        "adac [d_out] [out] level_out",
+        ".model level_out dac_bridge out_low=0 out_high=1.2",
+        ".tran 100p 20n",
+        ".end",
+    ])
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "missing")
