@@ -33,7 +33,8 @@ Hand runs of that deck with only a 40 ps transient:
 | rshunt = 1e9 in place of 1e10 | converges |
 
 - Cause: the TSPC cells' dynamic nodes have no DC path but rshunt, and at 125 C the fast process's leakage makes the 1e10 ohm shunt too weak to condition the matrix. The circuit itself has an operating point.
-- Proposed fix (divider bench, deck option): rshunt = 1e9. A shunt of 1 Gohm draws about 1 nA and gives a 5 fF node a 5 us time constant, far beyond a clock period. The whole bench with rshunt = 1e9 (a driver that swaps the option in every deck) gave margin_ps = 124.5 at slow_mos_fast_passives, against 124.3 with 1e10, so the option does not move the figures.
+- Fix made in the divider bench: rshunt = 1e9. It converged on the bias and vcobuf of that day, but the whole `make crossings` run on the present bias and vcobuf (commit 21e1c09) stopped at the same operating point again, so the case stays open.
+- Original proposal: rshunt = 1e9. A shunt of 1 Gohm draws about 1 nA and gives a 5 fF node a 5 us time constant, far beyond a clock period. The whole bench with rshunt = 1e9 (a driver that swaps the option in every deck) gave margin_ps = 124.5 at slow_mos_fast_passives, against 124.3 with 1e10, so the option does not move the figures.
 
 ## Retiming setup margin at fast MOS, 125 C and low supply
 

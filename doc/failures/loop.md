@@ -16,9 +16,53 @@ Two of four starts of the loop deck stopped with "Transient op failed, timestep 
 - Cause: the deck computes its operating point with EN low, where the bias is off and many nodes are held only by junction leakage.
 - Fix: `rshunt=1e10` in the loop deck. The operating point then converges in about 3 s. The shunts leak 0.1 nA at 1 V, which moves C1 by under 1 mV in 1 ms.
 
-## Lock time not reached within the run (open, attempt 1 of 3)
+## Lock time not reached within the whole transistor run (attempt 1 of 3, closed by the two-run scheme)
 
 The sign-off run of commit db3c85b settled the 0.93 ns preset error through an undershoot of -310 ps at 0.4 us, then approached the final value slowly. At the end of the 1.6 us run the period-averaged edge error still moved 12.6 ps about its mean over the last 0.5 us, so the bench found no lock time. The channel error over the last 1 us read 85.8 ppm because that window still held the tail.
 
 - Cause: with R1 C1 at 630 ns the loop has a slow pole near the filter zero, and its residue for a phase step is about the ratio of the zero to the crossover frequency, 0.15 to 0.2 of the step. That tail needs about 1.8 us to fall under 10 ps. The preset also started about 9 mV above the control voltage that the loop settled to (0.4889 V from the vco bench's decks against about 0.480 V in the loop), a frequency error near 1 MHz that adds to the undershoot.
 - Next attempt: take the preset from the oscillator's frequency in the held start-up pass of the loop deck itself, and run long enough for the tail. At 47 minutes a simulated us, a 2.6 us run does not fit in CI's two hours, so the run must become faster or move to a make target with recorded results.
+
+The second attempt is the two-run scheme below: the settling run on the transistor core with a behavioural oscillator and divider lasts 3.5 us, and the lock time is measured against the reference. The whole transistor settling run of about 3.5 us is `make loop-whole`, outside CI.
+
+## Settling run at 1.2 s a simulated ns
+
+The first 200 ns of the settling deck (transistor core with the logic, behavioural oscillator and divider) took 236 s of wall time at tt on a machine with about ten other runs, with 21,318 time points. At that rate 3.5 us would take about 70 minutes a corner.
+
+- Cause: most steps were edge clusters of the transistor core (median step 5 ps), and XSPICE devices make ngspice cut trtol from 7 to 1. Matrix load took 3.7 ms an iteration, and the 21 two-inverter code drivers added about 10 % of that.
+- Fix: `set xtrtol=7`, gear order 2 with a largest step of 100 ps, one kit inverter for each code behind a bridge that gives the complement, and the drivers for blocks outside the core moved to the top cell. A 400 ns settling run then took about 2.5 minutes at tt with the machine shared, so 3.5 us costs about 20 core-minutes a corner.
+
+## Logic stalled the transient
+
+With the new sequencer the settling deck did not finish 40 ns in five minutes, with or without the oscillator running.
+
+- Cause: the d_cosim top had an output port of 38 bits. ngspice's Icarus shim keeps 32 bits a port, and a wider port hangs on its first output change.
+- Fix: the logic's top splits its outputs into ports of 6 and 32 bits (doc/failures/rtl.md). The deck's node list is unchanged.
+
+## Transistor run started before the bias settled
+
+The first ten-period transistor run at tt moved vctrl by -4.7 mV for a 0.8 ns late divider edge, the wrong sign. Its held pass read 2.4175 GHz while the oscillator's frequency still rose, and the preset taken from it overshot the channel by about 8 MHz.
+
+- Cause: the bias cell takes 250 to 380 ns to settle from enable, while manual mode releases the PFD 80 ns after enable, so Icp and the oscillator's bias still moved through the run.
+- Fix: both decks start the bias cell from its enabled operating point (an operating point of the same deck with EN held high), as they start the filter from its preset. The held pass then reads a steady frequency (within 1.5 MHz over 60 ns).
+
+## Preset error of the transistor run off by 0.7 ns
+
+With a correct preset the first compared edge came 0.33 ns late instead of 1 ns.
+
+- Cause: the reference delay was chosen from the held pass's divider edges, but the corrected preset runs the oscillator about 15 MHz faster, which moves every later divider edge by the share of the time since the oscillator started.
+- Fix: the held pass's edges are moved to the corrected frequency before the delay is chosen, and the preset is taken on the tuning curve moved by the held pass's offset, not from the local gain.
+
+## Stand-in start did not converge
+
+The settling run's short alignment passes moved the first compared edge by -55, +65 and -45 ps for changes of the stand-in's start of a few picoseconds.
+
+- Causes: the start was a step function of time, which ngspice rounds to a time step, and the divider edge was a behavioural node with no truncation error, so the simulator stepped over it by up to 100 ps. A quadrature phase pair also carried a frequency error of the order of (omega h)^2/12, about 100 ppm at 50 ps steps.
+- Fix: the phase is one integrator node in divider periods, started by a source whose corner is a breakpoint, and the edge passes through an RC of 30 ps that the step control follows. The alignment then converges within 1 ps in two passes.
+
+## Whole transistor loop 0.6 % slower than the vco bench (open)
+
+At tt the held pass of the whole deck runs at 2.4183 GHz at 0.489 V on band 8, where the vco bench's tuning gives the channel, 2.4333 GHz. The loop bench moves the whole deck's preset by that offset (to 0.623 V), and the settling run and the model keep the vco bench's tuning.
+
+- Cause: not confirmed. The vco bench loads vcobuf with 30 and 20 fF, while in the loop it drives the divider's first cell and retiming through their coupling capacitors and the output buffer, so the buffer's Miller capacitance at the tank is larger.
+- Next step: load vcobuf in the vco bench with the divider's and the output buffer's inputs, and rerun the vco and model benches.
