@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics cosim rtl test loop-whole crossings clean
+.PHONY: all netlists schematics cosim rtl test loop-whole loop-corners crossings clean
 
 all: netlists cosim rtl
 
@@ -34,6 +34,11 @@ test: all
 # The whole transistor loop settling at tt, about two hours on one core; outside CI.
 loop-whole: all
 	$(PYTHON) -m bench.loop --whole
+
+# The loop bench at ss_hot and ff_cold with the settling run long enough for lock and the
+# channel, as at tt, about an hour a corner on one core; outside CI.
+loop-corners: all
+	SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner ss_hot,ff_cold -j 2 --out build/loop-corners
 
 # Shortest block benches at the crossing corners, about 40 core-minutes on three cores; outside CI.
 crossings: netlists

@@ -25,20 +25,35 @@ CHANNEL_HZ = RATIO / COMPARE
 # RUNS
 TRIM = 8
 PHASE_ERROR = 1.0e-9                # divider edge this much later than the operating point
-SETTLE_FOR = 3.5e-6                 # settling run after the first compared edge
+SETTLE_FOR = 3.5e-6                 # whole-deck settling run (make loop-whole)
+SETTLE_LEAST = 2.0e-6               # settling run after the first compared edge, at least
+SETTLE_MOST = 6.0e-6                # and at most, a microsecond past the lock limit
+SETTLE_MARGIN = 1.0e-6              # past the model's lock and channel window
+SETTLE_SHORT = 0.3e-6               # away from the typical process, for CI's time
 TRANSISTOR_PERIODS = 10
 WHOLE_STEPS_PER_CYCLE = 40          # whole deck, oscillator cycles
 SETTLE_STEP = 100e-12               # settling deck, largest step
 REF_START = 2e-9
 REF_EDGE = 100e-12
 PIN_OHMS = 1e3
-PROBE_STOP = 125e-9                 # held pass, past the release and two divider edges
+PROBE_STOP = 105e-9                 # held pass, past the release and the divider edge a period after it
 ALIGN_AFTER = 20e-9
 START_PHASE = -0.02                 # stand-in phase before its start, in divider periods
+# At ss_hot the whole deck's operating point stops at the oscillator's HBTs with rshunt 1e10. At
+# 1e8 each node leaks 10 nA a volt, about 6 nA from vctrl, which moves the pump's balance by 0.2 ps.
+RSHUNT = 1e8
 
 
 class LoopError(RuntimeError):
     pass
+
+
+class OutOfBand(waves.MeasurementError):
+    """The chosen band does not reach the channel in the whole deck; offset is in Hz."""
+
+    def __init__(self, message, offset):
+        super().__init__(message)
+        self.offset = offset
 
 
 # SETUP
@@ -50,6 +65,7 @@ def setup(hand_folder):
                 "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                 "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
                 "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+                "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
                 "vdd": float(os.environ["SIGNOFF_VDD"]),
                 "vcc": float(os.environ["SIGNOFF_VCC"]),
                 "temp": float(os.environ["SIGNOFF_TEMP"])}
@@ -155,7 +171,7 @@ def common_lines(environment, library, ref_delay):
 
 
 def operating_point(name="bias"):
-    return ["", ".option rshunt=1e10", ".control", "set filetype=binary", "op", f"write {name}.raw", ".endc",
+    return ["", f".option rshunt={RSHUNT:.0e}", ".control", "set filetype=binary", "op", f"write {name}.raw", ".endc",
             ".end"]
 
 
@@ -186,7 +202,7 @@ def transient(step, stop, vectors, name="loop"):
     # so xtrtol puts it back.
     return [
         "",
-        ".option method=gear maxord=2 rshunt=1e10",
+        f".option method=gear maxord=2 rshunt={RSHUNT:.0e}",
         ".control",
         "set filetype=binary",
         "set xtrtol=7",
@@ -306,11 +322,11 @@ def sample(time, value, at):
 
 # PROBE AND TRANSISTOR RUN
 
-def probe(environment, band, vctrl):
+def probe(environment, band, vctrl, name="probe"):
     """Held start-up of the whole deck: release, first compared edge, divider edges and frequency."""
     vdd = environment["vdd"]
     stop = PROBE_STOP
-    folder = environment["folder"] / "probe"
+    folder = environment["folder"] / name
     bias = bias_state(whole_deck(environment, logic_model(folder), band, vctrl, 0.0, stop), folder,
                       "xtop.xcore.xbias.")
     spice.run(whole_deck(environment, logic_model(folder), band, vctrl, 0.0, stop, bias), folder, "loop")
@@ -341,8 +357,8 @@ def whole_preset(tuning_v, tuning_hz, vctrl, held_hz, channel_hz=CHANNEL_HZ):
     roots = roots[np.isreal(roots)].real
     roots = roots[(roots >= min(tuning_v)) & (roots <= max(tuning_v))]
     if roots.size == 0:
-        raise waves.MeasurementError(f"the band does not reach the channel in the whole deck "
-                                     f"({offset / 1e6:+.1f} MHz from the vco bench's tuning)")
+        raise OutOfBand(f"the band does not reach the channel in the whole deck "
+                        f"({offset / 1e6:+.1f} MHz from the vco bench's tuning)", offset)
     return float(roots[np.argmin(np.abs(roots - vctrl))])
 
 
@@ -471,6 +487,27 @@ def settling_run(environment, standin, band, vctrl, delay, first, operating, edg
     return spice.read_raw(folder / "loop.raw"), standin
 
 
+def settling_length(inputs):
+    """Length of the settling run: the model's lock time, the channel window and a margin.
+
+    The run costs about 11 core-minutes a simulated microsecond after the release at tt, so it
+    is no longer than the lock that the model predicts at this corner needs, within SETTLE_LEAST
+    and SETTLE_MOST.
+    """
+    import model
+
+    periods = int(round(SETTLE_MOST / COMPARE))
+    error = model.step_response(inputs, PHASE_ERROR, periods)
+    times = np.arange(periods) * COMPARE
+    try:
+        lock_s, _ = lock.lock_time(times, error, PHASE_ERROR, start=0.0)
+    except waves.MeasurementError as failure:
+        print(f"the model gives no lock within {SETTLE_MOST * 1e6:.1f} us: {failure}", file=sys.stderr)
+        return SETTLE_MOST
+    print(f"model_lock_us = {lock_s * 1e6:.3f}")
+    return float(np.clip(lock_s + lock.LEAST_AFTER_LOCK + SETTLE_MARGIN, SETTLE_LEAST, SETTLE_MOST))
+
+
 def settling_figures(vectors, environment, operating):
     vdd = environment["vdd"]
     record = phase_record(vectors, SETTLE, vdd)
@@ -523,17 +560,29 @@ def main():
     import model
 
     # BLOCK MEASUREMENTS AT THIS CORNER
-    inputs = model_bench.measure(environment["header"], environment["netlist"], environment["folder"] / "blocks",
-                                 environment["vdd"], environment["vcc"], environment["temp"],
-                                 environment["corner"], noise=False)
-    operating = lock.operating_point(inputs.pump_delay_s, inputs.pump_charge_c)
-    band = int(inputs.band)
-    print(f"band {band}, post-search vctrl {inputs.vctrl_v:.4f} V, gain {inputs.kvco_hz_per_v / 1e6:.1f} MHz/V, "
-          f"operating point {operating * 1e9:.3f} ns", file=sys.stderr)
+    def blocks(name, search_hz=None):
+        inputs = model_bench.measure(environment["header"], environment["netlist"], environment["folder"] / name,
+                                     environment["vdd"], environment["vcc"], environment["temp"],
+                                     environment["corner"], noise=False, ramp=False, search_hz=search_hz)
+        operating = lock.operating_point(inputs.pump_delay_s, inputs.pump_charge_c)
+        print(f"band {int(inputs.band)}, post-search vctrl {inputs.vctrl_v:.4f} V, "
+              f"gain {inputs.kvco_hz_per_v / 1e6:.1f} MHz/V, operating point {operating * 1e9:.3f} ns",
+              file=sys.stderr)
+        return inputs, operating, int(inputs.band)
+
+    inputs, operating, band = blocks("blocks")
 
     # HELD START-UP OF THE WHOLE DECK
     held = probe(environment, band, inputs.vctrl_v)
-    vctrl = whole_preset(inputs.tuning_v, inputs.tuning_hz, inputs.vctrl_v, held["frequency"])
+    try:
+        vctrl = whole_preset(inputs.tuning_v, inputs.tuning_hz, inputs.vctrl_v, held["frequency"])
+    except OutOfBand as miss:
+        # The whole deck runs off the vco bench's tuning (vco-bench-load), so the search is made
+        # again for the frequency that the vco bench must give where the whole deck gives the channel.
+        print(f"{miss}, so the band search is repeated for that offset", file=sys.stderr)
+        inputs, operating, band = blocks("blocks_again", CHANNEL_HZ + miss.offset)
+        held = probe(environment, band, inputs.vctrl_v, "probe_again")
+        vctrl = whole_preset(inputs.tuning_v, inputs.tuning_hz, inputs.vctrl_v, held["frequency"])
     expected = corrected_edges(held, CHANNEL_HZ)
     delay = reference_delay(expected, held["first"], operating + PHASE_ERROR)
     edges_before = int(np.count_nonzero(expected < held["first"] + delay - COMPARE / 2))
@@ -550,11 +599,15 @@ def main():
     print(f"transistor run {(clock.time() - started) / 60:.1f} min after start", file=sys.stderr)
 
     # SETTLING RUN
+    full = environment.get("process", "tt") == "tt" or os.environ.get("SIKOR_LOOP_FULL") == "1"
+    settle_for = settling_length(inputs) if full else SETTLE_SHORT
+    print(f"settling run {settle_for * 1e6:.2f} us" + ("" if full else ", so lock and channel are not measured"),
+          file=sys.stderr)
     port = port_geometry(environment, environment["folder"] / "port", inputs.port_r_ohm, inputs.port_c_f)
     standin = standin_parameters(inputs.tuning_v, inputs.tuning_hz, inputs.vctrl_v, port,
                                  held["divider_delay"], 0.0)
     vectors, standin = settling_run(environment, standin, band, inputs.vctrl_v, delay, held["first"],
-                                    operating, edges_before, "settle", SETTLE_FOR)
+                                    operating, edges_before, "settle", settle_for)
     settled = settling_figures(vectors, environment, operating)
     record = settled["record"]
     settle_change = vctrl_change(vectors, "vctrl", record["edges"])
@@ -579,6 +632,7 @@ def main():
     print(f"settle_initial_error_ns = {settled['initial_error'] * 1e9:.3f}")
     print(f"transistor_initial_error_ns = {transistor['initial_error'] * 1e9:.3f}")
     print(f"operating_point_ns = {operating * 1e9:.3f}")
+    print(f"settle_us = {settle_for * 1e6:.2f}")
     print(f"loop_band = {band}")
     print(f"loop_vctrl_v = {inputs.vctrl_v:.4f}")
     print(f"divider_delay_ps = {held['divider_delay'] * 1e12:.1f}")

@@ -824,8 +824,13 @@ def setup_lines(text, vdd, vctrl):
             f"vsense cp_out 0 {vctrl:.5f}"]
 
 
-def measure(header, netlist, folder, vdd, vcc, temp_c, corner, noise=True):
-    """Everything the phase-domain model needs at this corner, as its input record."""
+def measure(header, netlist, folder, vdd, vcc, temp_c, corner, noise=True, ramp=True, search_hz=None):
+    """Everything the phase-domain model needs at this corner, as its input record.
+
+    Without noise the record has no noise spectra, and without ramp it holds the tuning at the
+    corner's own temperature alone. search_hz, when given, is the frequency that the band search
+    looks for in place of the channel.
+    """
     from bench import noise as noises
     from model.inputs import CornerInputs
 
@@ -840,16 +845,17 @@ def measure(header, netlist, folder, vdd, vcc, temp_c, corner, noise=True):
     runner = Runner()
     try:
         return _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, vcc, temp_c,
-                        corner, noise, probes)
+                        corner, noise, probes, ramp, CHANNEL_HZ if search_hz is None else search_hz)
     finally:
         runner.close()
         spent = ", ".join(f"{part} {seconds:.0f} s" for part, seconds in sorted(runner.spent.items()))
         print(f"model bench run time by part (ngspice wall time, two runs at a time): {spent}", file=sys.stderr)
 
 
-def _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, vcc, temp_c, corner, noise, probes):
+def _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, vcc, temp_c, corner, noise, probes,
+             ramp, search_hz):
     vco_folder = folder / "vco"
-    ends = [temp for temp in RAMP_TEMPS if abs(temp - temp_c) > 0.5]
+    ends = [temp for temp in RAMP_TEMPS if abs(temp - temp_c) > 0.5] if ramp else []
 
     def point(band, vctrl, temp=None):
         return runner.submit("oscillator", vco.run_point, header, netlist, vco_folder, band, vctrl, temp)
@@ -864,12 +870,12 @@ def _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, v
     # BAND SEARCH AT VMID
     at_vmid = {band: job.result()["frequency"] for band, job in at_vmid_jobs.items()}
     for _ in range(16):
-        wanted = bands_to_search(at_vmid, CHANNEL_HZ)
+        wanted = bands_to_search(at_vmid, search_hz)
         if not wanted:
             break
         jobs = {band: point(band, mid_v) for band in wanted}
         at_vmid.update({band: job.result()["frequency"] for band, job in jobs.items()})
-    band = searched_band(at_vmid, CHANNEL_HZ)
+    band = searched_band(at_vmid, search_hz)
 
     # TUNING ON THE CHOSEN BAND, HERE AND AT THE RAMP'S ENDS
     side = high_v if at_vmid[band] < CHANNEL_HZ else low_v
@@ -922,9 +928,11 @@ def _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, v
     end_pairs = {temp: add_pair(temp) for temp in ends}
     for temp, jobs in end_pairs.items():
         curves[temp].update({v: job.result()["frequency"] for v, job in jobs.items()})
-    tuning_at = TankTuning(band, band_slope(at_vmid),
-                           {temp: (sorted(points), [points[v] for v in sorted(points)])
-                            for temp, points in curves.items()})
+    tuning_at = None
+    if ends:
+        tuning_at = TankTuning(band, band_slope(at_vmid),
+                               {temp: (sorted(points), [points[v] for v in sorted(points)])
+                                for temp, points in curves.items()})
 
     # FILTER WITH THE PORT
     port_r, port_c = port_job.result()

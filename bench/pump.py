@@ -36,6 +36,7 @@ CP_PORTS = ["UP", "UPB", "DN", "DNB", "GATE", "OFFEN", "T0", "T1", "T2", "T3", "
             "VLO", "VMID", "VHI", "OUT", "IB", "VCC", "VDD", "VSS"]
 REFDIV2_PORTS = ["REFIN", "EN", "PS0", "PS1", "PH0", "PH90", "PH180", "PH270", "GATE", "VDD", "VSS"]
 WIRES = {"ref": "10f", "gate": "20f", "stb": "10f", "ph90": "5f", "ph180": "5f", "ph270": "5f"}
+PROBES = ["v(ref)", "v(div)", "v(gate)", "v(up)", "v(dn)", "v(held)", "i(vsense)"]
 
 
 class PumpError(ValueError):
@@ -343,10 +344,11 @@ def deck(header, netlists, netlist_text, vdd, vcc, first_edge, step=TIME_STEP):
              "Vsense cp_out held 0",
              "",
              ".option method=trap",
+             f".save {' '.join(PROBES)}",
              ".control",
              "set filetype=binary",
              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-             "write pump.raw v(ref) v(div) v(gate) v(up) v(dn) v(held) i(vsense)",
+             f"write pump.raw {' '.join(PROBES)}",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"

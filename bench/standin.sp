@@ -52,14 +52,16 @@ bphase VSS phase i = 1n*1e9*v(freq)/v(ratio)*v(run)
 * DIVIDER EDGE
 * Rises where the phase passes a whole period. A behavioural node has no truncation error, so
 * the simulator could step over the edge: the RC makes it a state that the step control follows.
-* Its complement goes through a matched line for the transistor divider's delay and a kit-gate
-* inverter for its output edge.
 bedge edge_source VSS v = {vdd}*(0.5+0.5*tanh(60*sin(6.283185307*v(phase))))
 redge edge_source edge 1k
 cedge edge VSS 30f
-bline line_source VSS v = 2*({vdd}-v(edge))
-rline line_source line_in 50
-tdelay line_in VSS line_out VSS z0=50 td={delay}
-rterm line_out VSS 50
-xdrive line_out DIV VDD VSS logic_drive
+
+* The output edge is the same edge drawn where the phase has moved on by delay f/N, which is
+* the transistor divider's delay. A lossless line gave this delay before, and one settling run
+* with it stopped on a step too small at 3.2 us. The ratio latched at the undelayed edge sets N
+* while the output is still low, and a kit-gate inverter gives the output edge.
+blate late_source VSS v = {vdd}*(0.5-0.5*tanh(60*sin(6.283185307*(v(phase)-{delay}*1e9*v(freq)/v(ratio)))))
+rlate late_source late 1k
+clate late VSS 30f
+xdrive late DIV VDD VSS logic_drive
 .ends osc_standin

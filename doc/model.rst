@@ -39,8 +39,9 @@ matching ``peaking_*_db``.
 Loop filter
 -----------
 
-The oscillator's control port (about 2.7 pF behind 2.7 kohm) adds to C3 through R3 at loop
-frequencies, so the first cut's R3 C3 pole near 9 MHz acts nearer 4 MHz and the first cut has
+The oscillator's control port (about 2.7 pF behind 2.7 kohm when the filter was sized, and
+2.62 pF behind 1.14 kohm after the varactor bias change, vco bench at tt, schematic) adds to C3
+through R3 at loop frequencies, so the first cut's R3 C3 pole near 9 MHz acts nearer 4 MHz and the first cut has
 43 degrees of margin and 2.8 dB of peaking at tt. The port belongs to the oscillator, so R3 and
 C3 were cut until R3, C3 and the port together sit at 18 MHz, and the loss of filtering was taken
 back with a larger C2. C1 was then raised to move the zero down until peaking held with

@@ -367,6 +367,23 @@ def test_measure_with_out_off_its_level_raises():
         pump.measure(raw, 1.2, first_edge)
 
 
+# DECK
+
+DECK_NETLIST = NETLIST + """.subckt pfd REF DIV HOLD UP UPB DN DNB VDD VSS
+.ends
+.subckt bias EN IB_VCO IB_BUF IB_DIV IB_RET IB_CP VMID VLO VHI VBVAR VDD VSS
+.ends
+"""
+
+
+def test_deck_keeps_exactly_what_the_measurement_reads():
+    lines = pump.deck("header.lib", ["cells.spice"], DECK_NETLIST, 1.2, 1.5, 11e-9).splitlines()
+    saved = next(line for line in lines if line.startswith(".save")).split()[1:]
+    written = next(line for line in lines if line.startswith("write pump.raw")).split()[2:]
+    raw, _ = synthetic_run()
+    assert sorted(saved) == sorted(written) == sorted(set(raw) - {"time"})
+
+
 # STATIC SWEEPS
 
 def test_pump_currents_from_sweeps():

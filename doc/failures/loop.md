@@ -66,3 +66,30 @@ At tt the held pass of the whole deck runs at 2.4183 GHz at 0.489 V on band 8, w
 
 - Cause: not confirmed. The vco bench loads vcobuf with 30 and 20 fF, while in the loop it drives the divider's first cell and retiming through their coupling capacitors and the output buffer, so the buffer's Miller capacitance at the tank is larger.
 - Next step: load vcobuf in the vco bench with the divider's and the output buffer's inputs, and rerun the vco and model benches.
+
+## Settling run stopped on a step too small
+
+The first full settling run at tt (3.5 us from the first compared edge, lossless line in the stand-in for the divider delay) stopped at 3.223 us with ngspice's "timestep too small" (step 1.25e-22 s, the bias's oscillator output named as the trouble node), after 35 minutes on one core. Up to then it had locked: the period-averaged error moved from 1767 ps to 1279 ps at 0.3 us and crept back to 1453 ps, within 10 ps of that from about 1.9 us.
+
+- Cause: not found. The deck had run 3.2 us of the same edges, so the trouble is an event that ngspice's step control met once.
+- Fix tried: the divider delay is drawn from the stand-in's phase (the edge fires where the phase has moved on by delay f/N), with no transmission line. The line had copied every edge's breakpoints 349 ps later, and without it a 200 ns stretch has half the time points (4839 against 10222) and takes 17 % less time. The settling run that followed at tt is in the README.
+
+## Settling run too costly for CI at three corners
+
+After the release the settling deck runs at 0.69 s of CPU time a simulated ns at tt (0.57 with the stand-in above), three to four times more than its first 90 ns, because every comparison period carries about 30 transistor edges (reference receiver, quadrature phases, gate, PFD, pump). The whole deck runs at about 3 s a ns. The model puts the lock of a 1 ns step at about 2 us, set by the tail of the R1 C1 doublet that the peaking limit needs, so lock and the 1 us channel window need about 3.4 us, about 32 core-minutes a corner, and the two whole-deck runs 14 more.
+
+- Cause: the settling run's cost is in the transistor core's edges, not in anything that the bench can drop. Tolerances were tried on a 200 ns stretch: xtrtol 15 and reltol 2e-3 saved 20 to 25 %, but moved divider edges by 14 to 30 ps and vctrl by up to 0.7 mV, as much as the effects that the run measures.
+- Fix: the settling run's length follows the model's lock time at the corner (lock, the 1 us channel window and 1 us). In CI it runs that long at the typical process, and 0.3 us at ss_hot and ff_cold, which serves lock_count, lock_correction and model_match but not lock and channel there. `make loop-corners` runs the full length at ss_hot and ff_cold outside CI.
+
+## Settling run locked later than the model
+
+With the length set to the model's lock (1.97 us at tt), the channel window and 0.4 us, the settling run at tt (3.37 us, new stand-in) gave no lock time: its error last left +-10 ps of the final mean at 2.49 us, so only 0.87 us remained. The tail crept from 1438 ps at 1.8 us to 1454 ps, with step_error_pct 2.90 against the model, and a small miss of the tail moves the crossing of a 10 ps band by half a microsecond.
+
+- Fix: the margin past the model's lock and the channel window is 1 us.
+
+## Whole deck's operating point at ss_hot
+
+At ss_hot the held pass stopped at its operating point, both for the bias cell's state and for the transient, on the oscillator's HBTs (timestep too small at the initial point).
+
+- Cause: with rshunt 1e10 the cross-coupled pair's balanced operating point does not converge on the slow HBT models at 125 C.
+- Fix: rshunt 1e8 in every loop deck. It leaks 10 nA a volt from each node, about 6 nA from vctrl, which moves the pump's balance by about 0.2 ps.

@@ -66,7 +66,7 @@ Holding the output through the filter lets OUT drift with the net charge and dro
 
 ## Time step of the bench
 
-At a maximum step of 50 and 100 ps, slope_var_pct at 0.60 V read 6.2 and 3.6 % where 10 ps gave 0.3 % (hand runs, tt, schematic). The charge in the UP turn-on and pulse-end regions moved by 2 to 4 fC with the placement of the time points, against 76 fC between adjacent offsets. Extra breakpoints every 10 ps around the UP and DN edges, with 100 ps elsewhere, gave 9.6 %, because the offset's edges fell between them. Tighter tolerances (reltol 1e-4 or trtol 1) at 50 ps cost as much as a 10 ps step. The bench runs at 20 ps, which read 0.8 % against 0.3 % at 10 ps.
+At a maximum step of 50 and 100 ps, slope_var_pct at 0.60 V read 6.2 and 3.6 % where 10 ps gave 0.3 % (hand runs, tt, schematic). The charge in the UP turn-on and pulse-end regions moved by 2 to 4 fC with the placement of the time points, against 76 fC between adjacent offsets. Extra breakpoints every 10 ps around the UP and DN edges, with 100 ps elsewhere, gave 9.6 %, because the offset's edges fell between them. Tighter tolerances (reltol 1e-4 or trtol 1) at 50 ps cost as much as a 10 ps step. The bench runs at 20 ps, which read 0.8 % against 0.3 % at 10 ps then. On the present schematic the same pair reads 1.439 % against 0.624 % at 0.60 V, and moving the grid by a few picoseconds moves the figure by about 0.5 percentage points (Pump bench cost, Placement noise at 20 ps).
 
 ## DN tail into the next period
 
@@ -79,7 +79,7 @@ Larger capacitors on VBP, VBN, VBNC or VBPC, and RC filters between VBP and its 
 The first level measured in a run read 5 % where the others read about 1 %, whichever level came first (hand runs at tt with the levels in both orders). Two things settled over the first 50 to 80 ns:
 
 - refdiv2's receiver couples REFIN through a capacitor to a node biased through about 20 kohm. REFIN started low at the operating point, so the receiver's bias moved for about 100 ns and the PH0 period read 10.009 ns at first. REFIN now sits at vdd / 2 until just before its first edge, which leaves 1.4 ps in the first period.
-- The bias lines move by 1 to 6 mV at the first UP and DN pulses after the PFD's release, and recover over about 50 ns. The offset current was 1.3 % low over the first periods. The bench enables the offset from the start and runs five periods before the first measured one.
+- The bias lines move by 1 to 6 mV at the first UP and DN pulses after the PFD's release, and recover over about 50 ns. The offset current was 1.3 % low over the first periods. The bench enables the offset from the start and runs five periods before the first measured one. That does not settle it fully: about 0.5 percentage points of the 0.30 V figure at tt is still start-up (Pump bench cost, Fewer start periods).
 
 ## refdiv2 in the other phase
 
