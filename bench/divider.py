@@ -15,7 +15,7 @@ SEQUENCE = (21, 29, 22, 27, 23, 26, 24, 28, 25)  # every ratio, and 22, 23, 26, 
 LEAD_RATIO = 24  # after the sequence
 START_UP = 4e-9  # the modulus logic is held in reset until then
 FIRST_EDGE = 36  # clock periods before the first DIV edge, at most
-STEPS_PER_PERIOD = 20
+STEPS_PER_PERIOD = 16
 P_OHMS = 1e3
 P_EDGE = 60e-12
 P_EARLY = 0.1e-9  # the logic's earliest write after DIV rises, used at 2.40 GHz
@@ -36,8 +36,8 @@ LATCH_NETS = ("xdiv.mod1", "xdiv.mod2", "xdiv.mod3")  # each closes the P latche
 
 # retiming margin
 PUSHOUT = 0.10
-REPLAY_STEPS = 80  # per period
-REPLAY_GRID = 2  # time steps per step of the replayed sources
+REPLAY_STEPS = 40  # per period
+REPLAY_GRID = 1  # time steps per sample of the replayed sources
 REPLAY_LEAD = 2  # clock periods before the pulse, for the flip-flop to settle
 COARSE_POINTS = 11  # over a period each way
 FINE_POINTS = 4  # in each bracket
@@ -457,10 +457,16 @@ xdiv ckp ckn p0 p1 p2 p3 div ib_div ib_ret vdd 0 divider
 xpfd 0 div vdd up upb dn dnb vdd 0 pfd
 
 * rshunt gives the dynamic nodes of the TSPC cells a DC path, so the operating point converges.
-* At 1e10 it did not converge on ff models at 125 C and 1.14 V.
-.option method=trap rshunt=1e9
+* At 1e9 it did not converge at tt and 125 C. At 1e8 each node leaks about 12 nA at 1.2 V, which
+* moves a 3 fF dynamic node by 1.6 mV in one 0.4 ns period. At 1e7 the bias cell's currents rose 4 %.
+* reltol 2e-3 and 16 steps a period keep this long run short. Against 1e-3 and 20 steps they move
+* DIV by 1.6 ps and the retiming margins by under 0.5 ps.
+.option method=trap rshunt=1e8 reltol=2e-3
 .control
 set filetype=binary
+* The operating point still ends in NaN on ff models at 125 C and 1.14 V. The last fallback is then a
+* transient from zero, which fails at ngspice's 100 ns steps and succeeds at 10 ps steps over 10 ns.
+optran 1 1 1 10p 10n 0
 tran {period / STEPS_PER_PERIOD:.4e} {stop:.4e} 0 {period / STEPS_PER_PERIOD:.4e}
 write {name}.raw {saved_vectors()}
 rusage time
@@ -470,16 +476,16 @@ rusage time
 
 
 def pwl(grid, time, value, shift=0.0):
-    """PWL text of value delayed by shift on the grid, holding its end values outside the record."""
+    """Arguments of pwl(time, ...) for value delayed by shift on the grid, holding its end values."""
     levels = np.interp(grid - shift, time, value)
-    return " ".join(f"{t:.5e} {v:.5f}" for t, v in zip(grid, levels))
+    return ", ".join(f"{t:.5e}, {v:.5f}" for t, v in zip(grid, levels))
 
 
 def replay_deck(header, netlist, vdd, records, instances, bias_current, temperature, name):
     """retime_cml alone on recorded clocks, each instance with its record's data delayed by its own delay.
 
-    Every source shares one time grid and every delay is a whole number of grid steps, so
-    the sources add no breakpoints of their own.
+    Every delay is a whole number of steps of the sources' shared grid, so each delayed source
+    replays the same samples.
     """
     period = next(iter(records.values()))["period"]
     step = period / REPLAY_STEPS
@@ -489,15 +495,17 @@ def replay_deck(header, netlist, vdd, records, instances, bias_current, temperat
              f".include {header}", temperature_line(temperature), f".include {netlist}",
              ".global sub!", "VSUB sub! 0 0", "", "* SUPPLY", f"VDD vdd 0 {vdd}", "",
              "* RECORDED CLOCKS AND DELAYED DATA",
-             "* The sources and the bias current are bench stand-ins that replay the divider run."]
+             "* The sources and the bias current are bench stand-ins that replay the divider run.",
+             "* The sources are B sources because a PWL source sets a breakpoint at every sample, and",
+             "* ngspice restarts with a tenth of the step after each one."]
     for key, record in records.items():
-        lines += [f"VCKP_{key} ckp_{key} 0 pwl({pwl(grid, record['time'], record['ckp'])})",
-                  f"VCKN_{key} ckn_{key} 0 pwl({pwl(grid, record['time'], record['ckn'])})"]
+        lines += [f"BCKP_{key} ckp_{key} 0 V=pwl(time, {pwl(grid, record['time'], record['ckp'])})",
+                  f"BCKN_{key} ckn_{key} 0 V=pwl(time, {pwl(grid, record['time'], record['ckn'])})"]
     saved = []
     for index, (key, delay) in enumerate(instances):
         record = records[key]
-        lines += [f"VDP{index} dp{index} 0 pwl({pwl(grid, record['time'], record['dp'], delay)})",
-                  f"VDN{index} dn{index} 0 pwl({pwl(grid, record['time'], record['dn'], delay)})",
+        lines += [f"BDP{index} dp{index} 0 V=pwl(time, {pwl(grid, record['time'], record['dp'], delay)})",
+                  f"BDN{index} dn{index} 0 V=pwl(time, {pwl(grid, record['time'], record['dn'], delay)})",
                   f"IRET{index} vdd ib{index} DC {bias_current:.4e}",
                   f"xretime{index} ckp_{key} ckn_{key} dp{index} dn{index} qp{index} qn{index} ib{index} vdd 0 "
                   "retime_cml",

@@ -332,7 +332,8 @@ def test_replayed_source_is_delayed_by_the_shift():
     time = np.array([0.0, 1e-9, 2e-9])
     value = np.array([0.0, 1.0, 1.0])
     grid = np.array([0.0, 0.5e-9, 1.0e-9, 1.5e-9])
-    words = divider.pwl(grid, time, value, 0.5e-9).split()
+    words = divider.pwl(grid, time, value, 0.5e-9).split(",")
+    assert [float(word) for word in words[0::2]] == pytest.approx(grid)
     assert [float(word) for word in words[1::2]] == pytest.approx([0.0, 0.0, 0.5, 1.0])
 
 
@@ -357,3 +358,16 @@ def test_divider_netlist_states_the_window_that_the_bench_writes():
     assert found
     assert float(found.group(1)) * 1e-9 == pytest.approx(divider.P_EARLY)
     assert float(found.group(2)) * 1e-9 == pytest.approx(divider.P_LIMIT)
+
+
+def test_replay_sources_are_b_sources_on_the_shared_grid():
+    period = 0.4e-9
+    time = np.linspace(-period, 3 * period, 200)
+    record = {"time": time, "ckp": np.sin(time), "ckn": -np.sin(time), "dp": np.cos(time), "dn": -np.cos(time),
+              "stop": 2 * period, "period": period}
+    text = divider.replay_deck("header.spice", "cells.spice", VDD, {"setup": record}, [("setup", 0.0)], 40e-6,
+                               None, "replay")
+    sources = [line for line in text.splitlines() if line.split()[:1] and line[0] in "BV"]
+    assert [line.split()[0] for line in sources] == ["VSUB", "VDD", "BCKP_setup", "BCKN_setup", "BDP0", "BDN0"]
+    times = [float(word) for word in sources[2].split("pwl(time, ")[1].rstrip(")").split(",")[0::2]]
+    assert np.diff(times) == pytest.approx(period / divider.REPLAY_STEPS * divider.REPLAY_GRID)

@@ -57,40 +57,61 @@ Rows of the specification that no bench serves yet, and the parts not built, are
 
 ## Loop bench
 
-The loop bench runs on a fractional channel, N = 24 + 1365/4096 (2.4333 GHz), with the band and
-trim from the manual pins and the offset enabled when the PFD hold drops. It first measures the
-oscillator at the corner through the vco bench's own decks and presets the filter to the control
-voltage that gives the channel on the nearest band. A short start-up pass with the PFD held finds
-the divider's edges, and the reference is then delayed so that the first compared divider edge
-arrives 1 ns later than the 1.25 ns operating point. The settling run goes on for 1.6 us after the
-PFD is released, at 50 time steps a cycle.
+The loop bench runs on a fractional channel, N = 24 + 1365/4096 (2.4333 GHz), in manual mode,
+with the band and trim from the pins and the offset enabled when the PFD hold drops, 80 ns after
+enable. At its corner it first measures what the model needs (band search at vmid, tuning on the
+chosen band, pump curve, control port and filter) through the model bench's own decks. The whole
+transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share the work:
 
-- lock_us is the last time that clk_out's edge error against an ideal clock at the channel
-  frequency, averaged over each comparison period, lies outside +-10 ps of its mean over the last
-  0.5 us. The raw PFD error is no measure, because the modulator moves it by up to 0.83 ns every
-  period.
-- freq_error_ppm is the least-squares frequency of clk_out's crossings over the last 1 us against
-  N times 100 MHz.
-- power_mw is the mean power of both supplies over the last 1 us.
+- Ten comparison periods of the whole transistor deck, with the modulator in Icarus through
+  d_cosim. A held pass of the same deck (105 ns) gives the divider's edges and the deck's own
+  frequency, the filter is preset to the control voltage that gives the channel on that deck, and
+  the reference is delayed so that the first compared divider edge arrives 1 ns after the pump's
+  operating point. This run gives count_errors (divider periods whose length differs from the
+  modulator's ratio), the control-voltage change and power_mw.
+- The settling run: bias, refdiv2, pfd, cp and lpf as transistors with the logic through d_cosim,
+  and a behavioural oscillator and divider (`bench/standin.sp`) fitted at the corner to the
+  tuning and the divider delay, with the control port drawn as a kit rppd and cap_cmim. It starts
+  from the same preset error, aligned within 5 ps by short passes.
 
-The whole transistor loop runs at about 2.3 to 2.7 s of wall time per simulated ns on this machine
-(a 120 ns start-up pass took 5.5 minutes), so it runs at tt only for now.
+The settling run's length follows the model's lock time at the corner, plus the 1 us channel
+window and 1 us, because the run at tt locked 0.5 us later than the model. It costs about 10 core-minutes a simulated microsecond after the release, so
+CI runs it to lock at the typical process only and for 0.3 us at ss_hot and ff_cold, where it
+still serves lock_count, lock_correction and model_match. `make loop-corners` runs the full
+length at ss_hot and ff_cold outside CI (doc/failures/loop.md gives the reasons).
+
+- lock_us is the last time that the divider edge's delay after its reference edge, less the
+  modulator's accumulated phase and averaged over each comparison period, leaves +-10 ps of its
+  mean over the last 0.5 us. A run whose error has not moved by half the preset, whose mean delay
+  over the last 1 us is more than 0.15 ns from the operating point, or that ends less than 1 us
+  after lock, has no lock time.
+- freq_error_ppm is the least-squares slope of that error from lock to the end of the run.
+- correction_ratio is the control-voltage change over the ten periods of the transistor run
+  against that of the settling run, each per unit of its own initial error.
+- step_error_pct is the largest distance between the model's step response and the settling
+  run's error, as a share of the step.
+- power_mw is the mean power of both supplies over the ten periods of the transistor run.
 
 ## Running
 
 The tools the project needs are on the machine image: ngspice 45 with d_cosim, xschem, Icarus
 Verilog, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
-failure is on the pending list. Python packages are listed in `requirements.txt`.
+failure is on the pending list (`signoff/pending`). Python packages are listed in
+`requirements.txt` and go into a virtual environment under `build/`.
 
 | Task | Command |
 |---|---|
-| build netlists, cosim model, RTL bench | `make` |
+| build netlists, cosim model, RTL benches | `make` |
 | run the tests | `make test` |
-| run the whole loop at typical | `signoff sim signoff/sikor.toml loop --corner tt` |
+| run the loop at typical | `signoff sim signoff/sikor.toml loop --corner tt` |
 | run one block bench | `signoff sim signoff/sikor.toml vco --corner tt` |
+| run the logic bench | `make -s logic-bench` |
+| loop at ss_hot and ff_cold to lock, outside CI | `make loop-corners` |
+| whole transistor loop settling at tt, outside CI | `make loop-whole` |
+| block benches at the crossing corners, outside CI | `make crossings` |
 | full sign-off, as CI | `bash .ci/run` |
-| rewrite the schematics from their scripts | `make schematics` |
+| rewrite the leaf schematics from their scripts | `make schematics` |
 
 The leaf schematics in `xschem/` are generated by the scripts in `xschem/generate/` and say so.
 The levels above them (`spice/divider.sp`, `spice/sikor.sp`) are hand-written SPICE.
