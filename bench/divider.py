@@ -436,7 +436,7 @@ VDD vdd 0 {vdd}
 {chr(10).join(bias_lines(netlist_text))}
 
 * OSCILLATOR AND BUFFER
-* Started at a peak rather than a crossing, so the operating point of the latches is not balanced.
+* Started at a peak rather than a crossing, so the tank's swing is full from the first cycle.
 {clock_lines(vcc, frequency)}
 
 * MODULUS LOGIC, BENCH STAND-IN
@@ -464,7 +464,7 @@ xpfd 0 div vdd up upb dn dnb vdd 0 pfd
 .option method=trap rshunt=1e8 reltol=2e-3
 .control
 set filetype=binary
-* The operating point still ends in NaN on ff models at 125 C and 1.14 V. The last fallback is then a
+* The operating point still ends in NaN on ff models at 125 C. The last fallback is then a
 * transient from zero, which fails at ngspice's 100 ns steps and succeeds at 10 ps steps over 10 ns.
 optran 1 1 1 10p 10n 0
 tran {period / STEPS_PER_PERIOD:.4e} {stop:.4e} 0 {period / STEPS_PER_PERIOD:.4e}

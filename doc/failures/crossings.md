@@ -19,7 +19,7 @@ A hand run put 0 V meters into a copy of the bias cell, in series with its R1, R
 
 ## Divider bench does not reach its operating point at fast MOS and 125 C
 
-At fast_hot_low the divider bench stopped before its first transient point: ngspice gave "Transient op failed, timestep too small" for the 2.52 GHz deck, and the bench exited 1 with no figure.
+At fast_hot_low the divider bench stopped before its first transient point: ngspice gave "Transient op failed, timestep too small" for the 2.52 GHz deck, and the bench exited 1 with no figure. With rshunt 1e8 and the transient fallback for the operating point (Divider bench failures) the bench now runs there, and a hand run read retime_margin 65.3 ps, the setup side at 2.52 GHz, against 80.
 
 Hand runs of that deck with only a 40 ps transient:
 

@@ -88,7 +88,7 @@ With the bias cell's flat currents, IB_DIV is 44.6 uA at ss_hot, where the beta 
 The first divider decks stopped at the operating point with a singular matrix at the rppd body node, and later (ratio 27 at tt) with "timestep too small" at time zero.
 
 - Cause: the rppd body terminal (sub!) was a floating local node in every cell. The dynamic nodes of the TSPC flip-flops and of the P latches have no DC path either.
-- Fix: the bench ties sub! to ground as a global node and sets rshunt to 1e10 ohm. It also starts the clock sine at a peak rather than at a crossing.
+- Fix: the bench ties sub! to ground as a global node and sets rshunt to 1e10 ohm. It also starts the clock sine at a peak rather than at a crossing. The shunt was later lowered to 1e8 ohm, with a transient fallback for the operating point (Divider bench failures, Operating point at 125 C).
 
 ## Modulus sequence started on a start-up edge
 
