@@ -23,8 +23,9 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
                           │
                           └──>[div23_cml]<──>[div23_tspc x3]       (2/3 chain, modulus P[3:0])
                                    └─mod─>[retime_cml @ VCO]─>[cml2cmos]──> div
- logic (SystemVerilog): MASH 1-1-1 -> P[3:0]; manual band, trim and offset; PFD hold after enable
- [bias]: beta multiplier with start-up -> block currents, vmid, vmid +- 0.15 V, varactor bias
+ logic (SystemVerilog): MASH 1-1-1 -> P[3:0]; sequencer: band search, Icp calibration and trim,
+   offset enable, lock detect, watchdog, standby; manual mode (codes from pins)
+ [bias]: PTAT and CTAT over rppd -> block currents, vmid, vmid +- 0.15 V, varactor bias
 ```
 
 ## Results
