@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics cosim rtl test loop-whole loop-corners crossings clean
+.PHONY: all netlists schematics cosim rtl test loop-whole loop-lock crossings clean
 
 all: netlists cosim rtl
 
@@ -35,10 +35,10 @@ test: all
 loop-whole: all
 	$(PYTHON) -m bench.loop --whole
 
-# The loop bench at ss_hot and ff_cold with the settling run long enough for lock and the
-# channel, as at tt, about an hour a corner on one core; outside CI.
-loop-corners: all
-	SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner ss_hot,ff_cold -j 2 --out build/loop-corners
+# The loop bench at every corner with the settling run long enough for lock and the channel,
+# about an hour a corner on one core; outside CI.
+loop-lock: all
+	SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner tt,ss_hot,ff_cold -j 3 --out build/loop-lock
 
 # Shortest block benches at the crossing corners, about 40 core-minutes on three cores; outside CI.
 crossings: netlists

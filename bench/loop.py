@@ -29,7 +29,7 @@ SETTLE_FOR = 3.5e-6                 # whole-deck settling run (make loop-whole)
 SETTLE_LEAST = 2.0e-6               # settling run after the first compared edge, at least
 SETTLE_MOST = 6.0e-6                # and at most, a microsecond past the lock limit
 SETTLE_MARGIN = 1.0e-6              # past the model's lock and channel window
-SETTLE_SHORT = 0.3e-6               # away from the typical process, for CI's time
+SETTLE_SHORT = 0.3e-6               # in CI, which has no time for lock (make loop-lock)
 TRANSISTOR_PERIODS = 10
 WHOLE_STEPS_PER_CYCLE = 40          # whole deck, oscillator cycles
 SETTLE_STEP = 100e-12               # settling deck, largest step
@@ -65,7 +65,6 @@ def setup(hand_folder):
                 "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                 "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
                 "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-                "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
                 "vdd": float(os.environ["SIGNOFF_VDD"]),
                 "vcc": float(os.environ["SIGNOFF_VCC"]),
                 "temp": float(os.environ["SIGNOFF_TEMP"])}
@@ -599,7 +598,7 @@ def main():
     print(f"transistor run {(clock.time() - started) / 60:.1f} min after start", file=sys.stderr)
 
     # SETTLING RUN
-    full = environment.get("process", "tt") == "tt" or os.environ.get("SIKOR_LOOP_FULL") == "1"
+    full = os.environ.get("SIKOR_LOOP_FULL") == "1"
     settle_for = settling_length(inputs) if full else SETTLE_SHORT
     print(f"settling run {settle_for * 1e6:.2f} us" + ("" if full else ", so lock and channel are not measured"),
           file=sys.stderr)

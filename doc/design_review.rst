@@ -150,14 +150,14 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
        modulator's accumulated phase. No lock time when the error has not moved by half the preset or
        when the final mean delay is more than 0.15 ns from the predicted operating point.
      - tests/test_lock.py (standing 1 ns error, 25 ppm drift, known settle); rows lock_typ and lock.
-     - covered; in CI the rows run to lock at tt only (see D20)
+     - covered; CI runs no settling to lock, so these rows are open there (see D20)
    * - D2
      - The channel error was taken over the last 1 us whatever the lock time.
      - serious
      - It is the slope of the phase error from lock to the end, and a run with less than 1 us after
        lock has no lock time.
      - tests/test_lock.py; row channel.
-     - covered; in CI the rows run to lock at tt only (see D20)
+     - covered; CI runs no settling to lock, so these rows are open there (see D20)
    * - D3
      - The README quoted loop figures computed after the CI run from its waveforms.
      - serious
@@ -277,8 +277,9 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - moderate
      - Only a phase node in divider periods and divider edges; a 200 ns run was timed first (README).
      - Wall times in the README.
-     - covered; the run still costs about 10 core-minutes a simulated microsecond, about 32 to lock
-       and the channel window, so CI runs it that far at tt only (ci-time, lock, channel)
+     - covered; the run still costs about 9 core-minutes a simulated microsecond, about 36 to lock
+       and the channel window, so CI stops it after 0.3 us and make loop-lock runs it to lock
+       (ci-time, lock_typ, lock, channel)
    * - D21
      - The calibration's secant over vmid -+ 0.15 V misses the local gain by up to 15 %.
      - moderate
@@ -292,7 +293,7 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - Each ratio is paired with the period it set; the final mean raw delay must lie within 0.15 ns
        of the operating point from the pump's measured transfer curve.
      - tests/test_lock.py (pairing one period off fails); rows lock_typ and lock.
-     - covered; in CI the rows run to lock at tt only (see D20)
+     - covered; CI runs no settling to lock, so these rows are open there (see D20)
    * - D23
      - Sampled at 3.25 ns or later, a dn pulse from an early divider edge has already ended.
      - moderate

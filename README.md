@@ -76,10 +76,13 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
   from the same preset error, aligned within 5 ps by short passes.
 
 The settling run's length follows the model's lock time at the corner, plus the 1 us channel
-window and 1 us, because the run at tt locked 0.5 us later than the model. It costs about 10 core-minutes a simulated microsecond after the release, so
-CI runs it to lock at the typical process only and for 0.3 us at ss_hot and ff_cold, where it
-still serves lock_count, lock_correction and model_match. `make loop-corners` runs the full
-length at ss_hot and ff_cold outside CI (doc/failures/loop.md gives the reasons).
+window and 1 us, because the run at tt locked 0.5 us later than the model. It costs about 9
+minutes a simulated microsecond after the release, about 36 minutes a corner to lock. signoff
+runs the benches one or two at a time, and CI's 120 minutes on two cores cannot hold that on top
+of the rest, so in CI the settling run stops after 0.3 us at every corner. There it serves
+lock_count, lock_correction and model_match, while lock_typ, lock and channel stay on the pending
+list. `make loop-lock` runs the settling run to lock at the three corners outside CI (Loop to
+lock, below).
 
 - lock_us is the last time that the divider edge's delay after its reference edge, less the
   modulator's accumulated phase and averaged over each comparison period, leaves +-10 ps of its
@@ -108,7 +111,7 @@ failure is on the pending list (`signoff/pending`). Python packages are listed i
 | run the loop at typical | `signoff sim signoff/sikor.toml loop --corner tt` |
 | run one block bench | `signoff sim signoff/sikor.toml vco --corner tt` |
 | run the logic bench | `make -s logic-bench` |
-| loop at ss_hot and ff_cold to lock, outside CI | `make loop-corners` |
+| loop at the three corners to lock, outside CI | `make loop-lock` |
 | whole transistor loop settling at tt, outside CI | `make loop-whole` |
 | block benches at the crossing corners, outside CI | `make crossings` |
 | full sign-off, as CI | `bash .ci/run` |
