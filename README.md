@@ -30,31 +30,51 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the corner named, from one
-`bash .ci/run` on a fresh clone of commit db3c85b, which runs `signoff run signoff/sikor.toml` on
-eight cores. The closed loop is the whole transistor deck with the modulator in Icarus through
-d_cosim. Limits are the specification's.
+Every figure is from the schematic (no block is drawn yet) at the corner named. Block, spur,
+model and logic rows come from one `signoff sim signoff/sikor.toml coil vco divider pump outbuf
+spur model logic -j 4` of commit 1776cc3, which runs each row at its own corners and the 20 pump
+samples. The loop rows at tt come from `signoff sim signoff/sikor.toml loop --corner tt` of the
+same commit, as CI runs it, and those at ss_hot and ff_cold from the hand runs in Loop to lock,
+whose transistor runs are those of CI. A whole `bash .ci/run` was started on a fresh clone but not
+finished in this session (Run time). Limits are the specification's; the model's figures are
+estimates from measured block figures, as the note Phase-domain model says.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Figure, netlist |
 |---|---|---|---|---|---|
-| freq_low, lowest band at vmid (GHz) | at most 2.40 | 2.2385 | 2.1358 | 2.3538 | vco bench, schematic |
-| freq_high, highest band at vmid (GHz) | at least 2.52 | 2.6784 | 2.5617 | 2.8030 | vco bench, schematic |
-| band_overlap (% of a step) | at least 20 | 54.8 | 39.7 | 64.1 | vco bench, schematic |
-| oscillator gain at vmid (MHz/V), printed only | | 105.3 | 97.9 | 105.3 | vco bench, schematic |
-| drift at fixed code and vctrl (ppm/K), printed only | | -20.6 | -29.0 | -8.4 | vco bench, -40 and 125 C runs, schematic |
-| coil_q at 2.46 GHz | 10 to 12 | 10.95 | | | coil bench |
-| retime_margin (ps) | at least 80 | 116.5 | 112.2 | 122.0 | divider bench, ratios 21 to 29, schematic |
-| pump_slope_pvt (%) | at most 10 | 2.24 | 1.88 | 3.19 | pump bench, schematic |
-| pump_slope, 20 mismatch samples (%) | at most 10 | worst 4.35 | | | pump bench, schematic |
-| out_swing (% of vdd) | at least 90 | 105.4 | 104.8 | 104.8 | outbuf bench, schematic |
-| out_duty (%) | 45 to 55 | 49.5 | 50.2 | 49.2 | outbuf bench, schematic |
-| lock_typ, settling of a 1 ns preset error (us) | at most 5 | not measured: the edge error still moves 12.6 ps about its final-window mean at the end of the 1.6 us run | | | loop bench, whole transistor loop |
-| channel, over the last 1 us (ppm) | at most 10 | 85.8, the settling tail is still inside the window | not run | not run | loop bench, whole transistor loop |
-| power, both supplies over the last 1 us (mW) | at most 50 | 20.7 (computed afterwards by the bench's own code from that run's waveforms, because the bench stopped before printing it) | | | loop bench, whole transistor loop |
-| initial error after release (ns) | | 0.926 | | | loop bench, whole transistor loop |
+| freq_low (GHz) | at most 2.4 | 2.2390 | 2.1374 | 2.3556 | vco bench, schematic |
+| freq_high (GHz) | at least 2.52 | 2.6790 | 2.5636 | 2.8063 | vco bench, schematic |
+| band_overlap (%) | at least 20 | 61.4 | 40.0 | 75.3 | vco bench, schematic |
+| coil_q | 10 to 12 | 10.95 | | | coil bench |
+| retime_margin (ps) | at least 80 | 137.5 | 86.9 | 141.7 | divider bench, schematic |
+| retime_margin_temp (ps), project row | at least 80 | -40 C: 138.9, 125 C: 108.0 | | | divider bench, schematic |
+| ref_spur (dBc) | at most -45 | -63.67 | -67.56 | -60.55 | spur bench, schematic |
+| gating_gain (dB), stretch | at least 6 | 8.22 | 7.78 | 8.27 | spur bench, schematic |
+| pump_slope (%), 20 samples | at most 10 | 1.399 to 2.124 | | | pump bench, schematic |
+| pump_slope_pvt (%) | at most 10 | 1.989 | 1.628 | 1.229 | pump bench, schematic |
+| jitter (ps), estimate | at most 2.0 | 1.731 | 1.469 | 1.745 | model |
+| bandwidth (MHz) | 1.5 to 2.5 | 1.634 | 2.336 | 1.566 | model |
+| peaking (dB) | at most 2.0 | 1.624 | 1.423 | 1.835 | model |
+| temp_ramp (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
+| relock (us) | at most 8 | 6.74 | 7.29 | 5.15 | model |
+| frac_spur (dBc), stretch | at most -45 | -60.44 | -64.82 | -62.34 | model |
+| lock_typ (us) | at most 5 | not measured in CI (pending); 3.97 us run outside CI: not finished when this was written | | | loop bench, settling run |
+| lock (us) | at most 5 | as lock_typ | not measured in CI; no lock time in a 4.35 us run outside CI | not measured in CI; 1.740 outside CI | loop bench, settling run |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run |
+| lock_correction | 0.5 to 2.0 | 0.926 | 0.955 | 0.833 | loop bench, transistor and settling runs |
+| channel (ppm) | at most 10 | not measured in CI; not finished outside CI | not measured | not measured in CI; 4.331 outside CI | loop bench, settling run |
+| model_match (%) | at most 20 | 0.94 | 4.86 (4.35 us run) | 2.06 (3.11 us run) | loop bench against the model |
+| power (mW) | at most 50 | 21.17 | | | loop bench, transistor run |
+| out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
+| out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
+| bias_icp_r1 (%), project row | at most 5 | 1.20 | 3.38 | 4.73 | vco bench, schematic |
+| vco_drift (ppm/K), project row | -15 to 15 | -0.5 | -4.8 | 5.4 | vco bench, -40 and 125 C runs |
+| logic_failures | at most 0 | 0 | | | logic bench (Icarus) |
+| flow_setup, flow_hold, flow_violations, logic_power | | not built (pending) | | | OpenROAD flow |
 
-Rows of the specification that no bench serves yet, and the parts not built, are listed in
-`signoff/pending`, which CI prints.
+At ss_hot the loop's band search is made again for the whole deck: the vco bench's band 11 leaves
+the channel past the control window there, because the whole deck runs about 16 MHz below the vco
+bench (vco-bench-load), and band 12 is used. Rows of the specification that no bench serves yet,
+the parts not built, and every open design item are listed in `signoff/pending`, which CI prints.
 
 ## Loop bench
 
@@ -68,8 +88,10 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
   d_cosim. A held pass of the same deck (105 ns) gives the divider's edges and the deck's own
   frequency, the filter is preset to the control voltage that gives the channel on that deck, and
   the reference is delayed so that the first compared divider edge arrives 1 ns after the pump's
-  operating point. This run gives count_errors (divider periods whose length differs from the
-  modulator's ratio), the control-voltage change and power_mw.
+  operating point. It lands 0.5 to 1.4 ns late over the corners, because the preset's change of
+  frequency moves the held pass's edges imperfectly (transistor-run-error on the pending list).
+  This run gives count_errors (divider periods whose length differs from the modulator's ratio),
+  the control-voltage change and power_mw.
 - The settling run: bias, refdiv2, pfd, cp and lpf as transistors with the logic through d_cosim,
   and a behavioural oscillator and divider (`bench/standin.sp`) fitted at the corner to the
   tuning and the divider delay, with the control port drawn as a kit rppd and cap_cmim. It starts
@@ -120,40 +142,77 @@ failure is on the pending list (`signoff/pending`). Python packages are listed i
 The leaf schematics in `xschem/` are generated by the scripts in `xschem/generate/` and say so.
 The levels above them (`spice/divider.sp`, `spice/sikor.sp`) are hand-written SPICE.
 
+## Loop to lock
+
+`make loop-lock` runs the loop bench with the settling run to lock at tt, ss_hot and ff_cold,
+outside CI. These are hand runs of the schematic on this machine, each with its commit or working
+tree; the model's lock time sets each run's length.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| run | commit 1776cc3, `SIKOR_LOOP_FULL=1` | commit c7fc673, `SIKOR_LOOP_FULL=1` | working tree between ce4ee56 and c7fc673 (rshunt 1e10, 0.4 us margin) |
+| model_lock_us (model) | 1.970 | 2.350 | 1.710 |
+| settling run (us) | 3.97 | 4.35 | 3.11 |
+| lock_us | not finished when this was written | none: the error last left +-10 ps about 3.7 us, 0.66 us before the end | 1.740 |
+| freq_error_ppm | not finished | none | 4.331 |
+| step_error_pct |  | 4.86 | 2.06 |
+| count_errors | 0 (CI run) | 0 | 0 |
+| correction_ratio |  | 0.955 | 0.833 |
+| power_mw |  | 21.13 | 22.77 |
+| band, after the search | 8 | 12 (11 at vmid, repeated for the whole deck's 16 MHz offset) | 3 |
+| wall time (min) |  | 54.4 | 52.7 |
+
 ## Plots
 
-The plots in `doc/plots/` are written by `bench/plot_tuning.py` and `bench/plot_lock.py` from a
-bench's run folder, and each names its run in its title.
+The plots in `doc/plots/` are written by `bench/plot_tuning.py`, `bench/plot_lock.py` and the model
+bench from a run folder, and each names its run in its title.
 
-![Tuning of the 16 bands at tt](doc/plots/tuning_tt.png)
+![Tuning of the 16 bands at tt, vco bench in the signoff sim run of the Results (schematic)](doc/plots/tuning_tt.png)
 
-![Lock transient of the whole transistor loop at tt](doc/plots/lock_tt.png)
+![Lock transient of the settling run at tt: transistor core, behavioural oscillator and divider, a hand run of the loop bench before commit c7fc673 that locked at 2.49 us but ended 0.87 us later, short of the 1 us channel window](doc/plots/lock_tt.png)
 
-## Bench wall times
+![Phase noise by source at tt, model estimate from the model bench in the signoff sim run of the Results (commit 1776cc3), titled hand run because that run set no run name](doc/plots/phase_noise_tt.png)
 
-Wall times of the sign-off run above, with eight benches running at once on eight cores, so each
-bench shares the machine.
+## Run time
 
-| Bench | tt | ss_hot | ff_cold |
+signoff runs its benches one or two at a time, so CI's time is about the sum of every run. The
+table gives each bench's CPU time a run at tt (`time` of `signoff sim` on this machine, shared
+with other runs) and the number of runs in CI.
+
+| Bench | CPU a run at tt (min) | Runs in CI | CI total (core-min) |
 |---|---|---|---|
-| coil | under 1 s | | |
-| vco | 7.3 min | 7.4 min | 8.3 min |
-| divider | 5.8 min | 5.7 min | 6.1 min |
-| pump | 1.8 min, and 1.8 to 3.9 min for each of the 20 mismatch samples | 1.8 min | 1.6 min |
-| outbuf | 3 s | 3 s | 2 s |
-| loop | 78 min | not run | not run |
+| coil | 0.02 | 1 | 0.02 |
+| vco (two ngspice runs at a time) | 4.8 | 3 | 14 |
+| divider (two at a time) | 2.7 | 5: three corners, tt at -40 and 125 C | 14 |
+| pump | 1.6 | 23: three corners and 20 samples | 37 |
+| outbuf | 0.06 | 3 | 0.2 |
+| spur | 2.1 | 3 | 6 |
+| model (two at a time) | 4.3 | 3 | 13 |
+| logic | 1.6 | 1 | 1.6 |
+| loop, as in CI | 22 at tt; about 30 at ss_hot, where the search runs twice | 3 | about 74 |
+| faults: pump, model, logic | 1.6, 4.3, 1.6 | 3, 3, 1 | 19 |
 
-The whole CI run took 93 minutes. A 200 ns stretch of the loop alone takes about 8 to 9 minutes
-(2.3 to 2.7 s of wall time per simulated ns).
+The block benches with their samples took 98 core-minutes in the `signoff sim` run of the
+Results (22 minutes on four cores), and the loop at tt 22 core-minutes. In all, CI's sign-off
+costs about 190 core-minutes, over the 150 that a two-core CI machine allows (ci-time on the
+pending list). The settling run to lock would add about 36 a corner. A whole `bash .ci/run` of commit
+d769ebf on a fresh clone built, passed its tests (457) and was stopped in its pump samples after
+vco, divider and spur at three corners, because signoff ran its benches one after the other on
+this machine beside the runs outside CI and would not have finished in this session.
+
+Outside CI, the runs in Loop to lock took 52 to 54 minutes of wall time a corner, the crossing
+corners 37 core-minutes (`make crossings`, note Crossing corners), and the whole transistor loop at tt
+had not finished its 3.5 us run (started at 22:29 on one core) when this was written.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a file, and their generator scripts |
-| `spice/` | divider and top level |
-| `rtl/` | modulator, PFD hold, d_cosim top, RTL testbench |
-| `bench/` | block and loop benches, measurement code |
-| `signoff/` | sign-off configuration, the locked limits copy, the pending list |
-| `tests/` | tests of the measurement code and the logic, planted faults, test cases |
-| `doc/` | design review, logic notes, design failures with cause and fix |
+| `spice/` | divider and top level, with the logic through d_cosim |
+| `rtl/` | modulator, sequencer, lock detector, watchdog, d_cosim top, RTL testbenches |
+| `model/` | phase-domain model: linear loop, time-domain step, noise, spurs, band search |
+| `bench/` | block, spur, model, loop and crossing-corner benches, measurement code, stand-ins |
+| `signoff/` | sign-off configuration, the locked limits copies, the pending list |
+| `tests/` | tests of the measurement code, the model and the logic, planted faults, test cases |
+| `doc/` | design review, logic and model notes, crossing corners, design failures with cause and fix |
