@@ -73,8 +73,9 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
        pulse longer than the reset delay is an error. The loop bench takes lock time from the phase
        error, not from the flag.
      - Logic bench: open loop 0.4 % off and a standing 3 ns error must not lock. Row lock_typ.
-     - covered (logic bench: open loop 0.4 % off and a standing 3 ns error; row lock_typ from the
-       phase error); open for a strobe later than about 3.6 ns (signoff/pending, strobe-window)
+     - covered by the logic bench (open loop 0.4 % off and a standing 3 ns error); lock_typ from
+       the phase error runs outside CI only (make loop-lock); open for a strobe later than about
+       3.6 ns (signoff/pending, strobe-window)
    * - R7
      - In standby the divider stops while ph0 runs, so up latches high, lol sets in every standby
        and the stale up dumps about 10 pC at exit.
@@ -105,8 +106,9 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - One run from the bench's own settled vctrl and codes with the offset on and a 1 ns phase
        error gives lock, channel, power and the step response. A 200 ns run is timed first.
      - Row lock_typ. Wall times in the README.
-     - covered by the two-run scheme (rows lock_typ, lock, lock_count, lock_correction); wall times
-       in the README
+     - partly covered: the two-run scheme gives lock_count, lock_correction, model_match and power
+       in CI; lock_typ, lock and channel need the settling run to lock, which CI has no time for
+       (make loop-lock outside CI, ci-time); run times in the README
    * - S1
      - The frequency rows were read at the ends of the control window while the search counts at
        vmid. At ff_cold a lowest band reaching 2.392 GHz at 0.30 V gives about 2.422 GHz at vmid, so
