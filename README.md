@@ -57,11 +57,11 @@ estimates from measured block figures, as the note Phase-domain model says.
 | temp_ramp (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
 | relock (us) | at most 8 | 6.74 | 7.29 | 5.15 | model |
 | frac_spur (dBc), stretch | at most -45 | -60.44 | -64.82 | -62.34 | model |
-| lock_typ (us) | at most 5 | not measured in CI (pending); 3.97 us run outside CI: not finished when this was written | | | loop bench, settling run |
+| lock_typ (us) | at most 5 | not measured in CI (pending); 2.160 in a 3.97 us run outside CI | | | loop bench, settling run |
 | lock (us) | at most 5 | as lock_typ | not measured in CI; no lock time in a 4.35 us run outside CI | not measured in CI; 1.740 outside CI | loop bench, settling run |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run |
 | lock_correction | 0.5 to 2.0 | 0.926 | 0.955 | 0.833 | loop bench, transistor and settling runs |
-| channel (ppm) | at most 10 | not measured in CI; not finished outside CI | not measured | not measured in CI; 4.331 outside CI | loop bench, settling run |
+| channel (ppm) | at most 10 | not measured in CI; 1.333 outside CI | not measured | not measured in CI; 4.331 outside CI | loop bench, settling run |
 | model_match (%) | at most 20 | 0.94 | 4.86 (4.35 us run) | 2.06 (3.11 us run) | loop bench against the model |
 | power (mW) | at most 50 | 21.17 | | | loop bench, transistor run |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
@@ -150,17 +150,17 @@ tree; the model's lock time sets each run's length.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| run | commit 1776cc3, `SIKOR_LOOP_FULL=1` | commit c7fc673, `SIKOR_LOOP_FULL=1` | working tree between ce4ee56 and c7fc673 (rshunt 1e10, 0.4 us margin) |
+| run | commit 1776cc3, `SIKOR_LOOP_FULL=1 signoff sim ... --corner tt` | commit c7fc673, `SIKOR_LOOP_FULL=1` | working tree between ce4ee56 and c7fc673 (rshunt 1e10, 0.4 us margin) |
 | model_lock_us (model) | 1.970 | 2.350 | 1.710 |
 | settling run (us) | 3.97 | 4.35 | 3.11 |
-| lock_us | not finished when this was written | none: the error last left +-10 ps about 3.7 us, 0.66 us before the end | 1.740 |
-| freq_error_ppm | not finished | none | 4.331 |
-| step_error_pct |  | 4.86 | 2.06 |
-| count_errors | 0 (CI run) | 0 | 0 |
-| correction_ratio |  | 0.955 | 0.833 |
-| power_mw |  | 21.13 | 22.77 |
+| lock_us | 2.160 | none: the error last left +-10 ps about 3.7 us, 0.66 us before the end | 1.740 |
+| freq_error_ppm | 1.333 | none | 4.331 |
+| step_error_pct | 3.95 | 4.86 | 2.06 |
+| count_errors | 0 | 0 | 0 |
+| correction_ratio | 0.926 | 0.955 | 0.833 |
+| power_mw | 21.17 | 21.13 | 22.77 |
 | band, after the search | 8 | 12 (11 at vmid, repeated for the whole deck's 16 MHz offset) | 3 |
-| wall time (min) |  | 54.4 | 52.7 |
+| wall time (min) | 45.9 | 54.4 | 52.7 |
 
 ## Plots
 
@@ -169,7 +169,7 @@ bench from a run folder, and each names its run in its title.
 
 ![Tuning of the 16 bands at tt, vco bench in the signoff sim run of the Results (schematic)](doc/plots/tuning_tt.png)
 
-![Lock transient of the settling run at tt: transistor core, behavioural oscillator and divider, a hand run of the loop bench before commit c7fc673 that locked at 2.49 us but ended 0.87 us later, short of the 1 us channel window](doc/plots/lock_tt.png)
+![Lock transient of the settling run at tt: transistor core with behavioural oscillator and divider, the loop bench to lock (SIKOR_LOOP_FULL=1, as make loop-lock runs it) at commit 1776cc3, locked at 2.16 us](doc/plots/lock_tt.png)
 
 ![Phase noise by source at tt, model estimate from the model bench in the signoff sim run of the Results (commit 1776cc3), titled hand run because that run set no run name](doc/plots/phase_noise_tt.png)
 
