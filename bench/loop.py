@@ -489,7 +489,7 @@ def settling_run(environment, standin, band, vctrl, delay, first, operating, edg
 def settling_length(inputs):
     """Length of the settling run: the model's lock time, the channel window and a margin.
 
-    The run costs about 11 core-minutes a simulated microsecond after the release at tt, so it
+    The run costs about 9 core-minutes a simulated microsecond after the release at tt, so it
     is no longer than the lock that the model predicts at this corner needs, within SETTLE_LEAST
     and SETTLE_MOST.
     """
