@@ -202,7 +202,9 @@ this machine beside the runs outside CI and would not have finished in this sess
 
 Outside CI, the runs in Loop to lock took 52 to 54 minutes of wall time a corner, the crossing
 corners 37 core-minutes (`make crossings`, note Crossing corners), and the whole transistor loop at tt
-had not finished its 3.5 us run (started at 22:29 on one core) when this was written.
+(`make loop-whole`, a 3.5 us run of the whole transistor deck) had used 3 hours 20 minutes of CPU
+on one core without finishing when this session ended, so it gives no lock time yet. At about
+3 s a simulated ns it needs about 3 hours for the settling alone.
 
 ## Repository
 
