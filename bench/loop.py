@@ -559,7 +559,7 @@ def main():
     import model
 
     # BLOCK MEASUREMENTS AT THIS CORNER
-    def blocks(name, search_hz=None):
+    def blocks(name, search_hz=CHANNEL_HZ):
         inputs = model_bench.measure(environment["header"], environment["netlist"], environment["folder"] / name,
                                      environment["vdd"], environment["vcc"], environment["temp"],
                                      environment["corner"], noise=False, ramp=False, search_hz=search_hz)

@@ -824,12 +824,11 @@ def setup_lines(text, vdd, vctrl):
             f"vsense cp_out 0 {vctrl:.5f}"]
 
 
-def measure(header, netlist, folder, vdd, vcc, temp_c, corner, noise=True, ramp=True, search_hz=None):
+def measure(header, netlist, folder, vdd, vcc, temp_c, corner, noise=True, ramp=True, search_hz=CHANNEL_HZ):
     """Everything the phase-domain model needs at this corner, as its input record.
 
     Without noise the record has no noise spectra, and without ramp it holds the tuning at the
-    corner's own temperature alone. search_hz, when given, is the frequency that the band search
-    looks for in place of the channel.
+    corner's own temperature alone. search_hz is the frequency that the band search looks for.
     """
     from bench import noise as noises
     from model.inputs import CornerInputs
@@ -845,7 +844,7 @@ def measure(header, netlist, folder, vdd, vcc, temp_c, corner, noise=True, ramp=
     runner = Runner()
     try:
         return _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, vcc, temp_c,
-                        corner, noise, probes, ramp, CHANNEL_HZ if search_hz is None else search_hz)
+                        corner, noise, probes, ramp, search_hz)
     finally:
         runner.close()
         spent = ", ".join(f"{part} {seconds:.0f} s" for part, seconds in sorted(runner.spent.items()))
