@@ -98,7 +98,7 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
   from the same preset error, aligned within 5 ps by short passes.
 
 The settling run's length follows the model's lock time at the corner, plus the 1 us channel
-window and 1 us, because the run at tt locked 0.5 us later than the model. It costs about 9
+window and 1 us, because a run at tt locked at 2.49 us against the model's 1.97 us (worked out afterwards from that run's waveforms, the note Loop bench failures). It costs about 9
 minutes a simulated microsecond after the release, about 36 minutes a corner to lock. signoff
 runs the benches one or two at a time, and CI's 120 minutes on two cores cannot hold that on top
 of the rest, so in CI the settling run stops after 0.3 us at every corner. There it serves
@@ -153,7 +153,7 @@ tree; the model's lock time sets each run's length.
 | run | commit 1776cc3, `SIKOR_LOOP_FULL=1 signoff sim ... --corner tt` | commit c7fc673, `SIKOR_LOOP_FULL=1` | working tree between ce4ee56 and c7fc673 (rshunt 1e10, 0.4 us margin) |
 | model_lock_us (model) | 1.970 | 2.350 | 1.710 |
 | settling run (us) | 3.97 | 4.35 | 3.11 |
-| lock_us | 2.160 | none: the error last left +-10 ps about 3.7 us, 0.66 us before the end | 1.740 |
+| lock_us | 2.160 | none: the bench printed that the error settled 0.66 us before the end, so about 3.7 us (4.35 less 0.66, worked out afterwards) | 1.740 |
 | freq_error_ppm | 1.333 | none | 4.331 |
 | step_error_pct | 3.95 | 4.86 | 2.06 |
 | count_errors | 0 | 0 | 0 |

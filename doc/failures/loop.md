@@ -69,21 +69,21 @@ At tt the held pass of the whole deck runs at 2.4183 GHz at 0.489 V on band 8, w
 
 ## Settling run stopped on a step too small
 
-The first full settling run at tt (3.5 us from the first compared edge, lossless line in the stand-in for the divider delay) stopped at 3.223 us with ngspice's "timestep too small" (step 1.25e-22 s, the bias's oscillator output named as the trouble node), after 35 minutes on one core. Up to then it had locked: the period-averaged error moved from 1767 ps to 1279 ps at 0.3 us and crept back to 1453 ps, within 10 ps of that from about 1.9 us.
+The first full settling run at tt (3.5 us from the first compared edge, lossless line in the stand-in for the divider delay) stopped at 3.223 us with ngspice's "timestep too small" (step 1.25e-22 s, the bias's oscillator output named as the trouble node), after 35 minutes on one core. Up to then it had locked: the period-averaged error moved from 1767 ps to 1279 ps at 0.3 us and crept back to 1453 ps, within 10 ps of that from about 1.9 us. These figures were computed afterwards from the run's settle/loop.raw (the partial waveforms that ngspice wrote) with `bench.loop.phase_record` in a hand script, not printed by the bench.
 
 - Cause: not found. The deck had run 3.2 us of the same edges, so the trouble is an event that ngspice's step control met once.
-- Fix tried: the divider delay is drawn from the stand-in's phase (the edge fires where the phase has moved on by delay f/N), with no transmission line. The line had copied every edge's breakpoints 349 ps later, and without it a 200 ns stretch has half the time points (4839 against 10222) and takes 17 % less time. The settling run that followed at tt is in the README.
+- Fix tried: the divider delay is drawn from the stand-in's phase (the edge fires where the phase has moved on by delay f/N), with no transmission line. The line had copied every edge's breakpoints 349 ps later, and without it a 200 ns stretch has half the time points (4839 against 10222) and takes 17 % less CPU time (hand runs of the settling deck of that run, ngspice's own counts, tt, schematic). The settling run that followed at tt is in the README.
 
 ## Settling run too costly for CI at three corners
 
-After the release the settling deck runs at 0.69 s of CPU time a simulated ns at tt (0.57 with the stand-in above), three to four times more than its first 90 ns, because every comparison period carries about 30 transistor edges (reference receiver, quadrature phases, gate, PFD, pump). The whole deck runs at about 3 s a ns. The model puts the lock of a 1 ns step at about 2 us, set by the tail of the R1 C1 doublet that the peaking limit needs, so lock and the 1 us channel window need about 3.4 us, about 32 core-minutes a corner, and the two whole-deck runs 14 more.
+After the release the settling deck runs at 0.69 s of CPU time a simulated ns at tt (0.57 with the stand-in above; hand runs of 300 and 200 ns of the settling deck, `time` and ngspice's counts, schematic), three to four times more than its first 90 ns, because every comparison period carries about 30 transistor edges (reference receiver, quadrature phases, gate, PFD, pump). The whole deck runs at about 3 s a ns. The model puts the lock of a 1 ns step at about 2 us, set by the tail of the R1 C1 doublet that the peaking limit needs, so lock and the 1 us channel window need about 3.4 us, about 32 core-minutes a corner, and the two whole-deck runs 14 more.
 
-- Cause: the settling run's cost is in the transistor core's edges, not in anything that the bench can drop. Tolerances were tried on a 200 ns stretch: xtrtol 15 and reltol 2e-3 saved 20 to 25 %, but moved divider edges by 14 to 30 ps and vctrl by up to 0.7 mV, as much as the effects that the run measures.
+- Cause: the settling run's cost is in the transistor core's edges, not in anything that the bench can drop. Tolerances were tried on a 200 ns stretch (hand runs of the same deck, edges compared afterwards from their raw files): xtrtol 15 and reltol 2e-3 saved 20 to 25 %, but moved divider edges by 14 to 30 ps and vctrl by up to 0.7 mV, as much as the effects that the run measures.
 - Fix: the settling run's length follows the model's lock time at the corner (lock, the 1 us channel window and 1 us), and `make loop-lock` runs it that long at every corner outside CI. signoff runs the benches one or two at a time, so CI's 120 minutes on two cores hold the benches, the 20 pump samples, the faults and the loop's two runs at three corners, but not 36 more minutes a corner for lock. In CI the settling run stops after 0.3 us, which serves lock_count, lock_correction and model_match but not lock_typ, lock and channel.
 
 ## Settling run locked later than the model
 
-With the length set to the model's lock (1.97 us at tt), the channel window and 0.4 us, the settling run at tt (3.37 us, new stand-in) gave no lock time: its error last left +-10 ps of the final mean at 2.49 us, so only 0.87 us remained. The tail crept from 1438 ps at 1.8 us to 1454 ps, with step_error_pct 2.90 against the model, and a small miss of the tail moves the crossing of a 10 ps band by half a microsecond.
+With the length set to the model's lock (1.97 us at tt), the channel window and 0.4 us, the settling run at tt (3.37 us, new stand-in, `signoff sim` of the loop bench before commit c7fc673) gave no lock time: the bench printed that the error settled 0.87 us before the end, and step_error_pct 2.90. Computed afterwards from its settle/loop.raw with `bench.lock.lock_time` in a hand script, the error last left +-10 ps of the final mean at 2.49 us and crept from 1438 ps at 1.8 us to 1454 ps, and a small miss of the tail moves the crossing of a 10 ps band by half a microsecond.
 
 - Fix: the margin past the model's lock and the channel window is 1 us.
 
@@ -93,3 +93,10 @@ At ss_hot the held pass stopped at its operating point, both for the bias cell's
 
 - Cause: with rshunt 1e10 the cross-coupled pair's balanced operating point does not converge on the slow HBT models at 125 C.
 - Fix: rshunt 1e8 in every loop deck. It leaks 10 nA a volt from each node, about 6 nA from vctrl, which moves the pump's balance by about 0.2 ps.
+
+## Channel off the band in the whole deck at ss_hot
+
+At ss_hot the held pass ran on band 11, which the vco bench's search chose at vmid, and the bench stopped: the band does not reach the channel in the whole deck, 16.0 MHz below the vco bench's tuning (loop bench hand run with `SIKOR_LOOP_FULL=1`, working tree before commit c7fc673, schematic).
+
+- Cause: the whole deck runs below the vco bench (vco-bench-load), and at ss_hot band 11 holds the channel at 0.69 V with 83 MHz/V, so the whole deck would need more than the 0.9 V end of the control window.
+- Fix: when the preset falls off the band, the bench measures the blocks again with the band search aimed at the channel plus that offset, and runs the held pass again. At ss_hot it then uses band 12 at a whole-deck preset of 0.51 V. The cause itself stays open (vco-bench-load).
