@@ -195,13 +195,12 @@ def initial_lines(nodes):
     return [".ic " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
 
 
-def transient(step, stop, vectors, name="loop"):
-    # The 10 Gohm shunts only help the operating point: with EN low most nodes float.
+def transient(step, stop, vectors, name="loop", method="gear maxord=2"):
     # XSPICE devices make ngspice cut trtol from 7 to 1, which doubles the steps at every edge,
     # so xtrtol puts it back.
     return [
         "",
-        f".option method=gear maxord=2 rshunt={RSHUNT:.0e}",
+        f".option method={method} rshunt={RSHUNT:.0e}",
         ".control",
         "set filetype=binary",
         "set xtrtol=7",
@@ -236,7 +235,9 @@ def whole_deck(environment, library, band, vctrl, ref_delay, stop, bias=None):
     vectors = ["v(clkout)", "v(xtop.div)", "v(xtop.xcore.ph0)", "v(xtop.xcore.hold)", "v(xtop.vctrl)",
                "v(xtop.p0)", "v(xtop.p1)", "v(xtop.p2)", "v(xtop.p3)", "v(xtop.divp)", "v(xtop.divn)",
                "i(vvdd)", "i(vvcc)"]
-    return "\n".join(lines + initial_lines(bias) + transient(step, stop, vectors)) + "\n"
+    # Gear at 40 steps a cycle runs the tank 0.6 % slow against the vco bench's trapezoidal
+    # runs, so the whole deck integrates by the trapezoidal rule too.
+    return "\n".join(lines + initial_lines(bias) + transient(step, stop, vectors, method="trap")) + "\n"
 
 
 def settle_deck(environment, library, band, vctrl, ref_delay, stop, standin, bias=None):
@@ -576,8 +577,9 @@ def main():
     try:
         vctrl = whole_preset(inputs.tuning_v, inputs.tuning_hz, inputs.vctrl_v, held["frequency"])
     except OutOfBand as miss:
-        # The whole deck runs off the vco bench's tuning (vco-bench-load), so the search is made
-        # again for the frequency that the vco bench must give where the whole deck gives the channel.
+        # The whole deck runs up to about 2 MHz off the vco bench's tuning. Where that takes the
+        # channel off the chosen band, the search is made again for the frequency that the vco
+        # bench must give where the whole deck gives the channel.
         print(f"{miss}, so the band search is repeated for that offset", file=sys.stderr)
         inputs, operating, band = blocks("blocks_again", CHANNEL_HZ + miss.offset)
         held = probe(environment, band, inputs.vctrl_v, "probe_again")

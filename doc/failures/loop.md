@@ -60,12 +60,22 @@ The settling run's short alignment passes moved the first compared edge by -55, 
 - Causes: the start was a step function of time, which ngspice rounds to a time step, and the divider edge was a behavioural node with no truncation error, so the simulator stepped over it by up to 100 ps. A quadrature phase pair also carried a frequency error of the order of (omega h)^2/12, about 100 ppm at 50 ps steps.
 - Fix: the phase is one integrator node in divider periods, started by a source whose corner is a breakpoint, and the edge passes through an RC of 30 ps that the step control follows. The alignment then converges within 1 ps in two passes.
 
-## Whole transistor loop 0.6 % slower than the vco bench (open)
+## Whole transistor loop 0.6 % slower than the vco bench
 
-At tt the held pass of the whole deck runs at 2.4183 GHz at 0.489 V on band 8, where the vco bench's tuning gives the channel, 2.4333 GHz. The loop bench moves the whole deck's preset by that offset (to 0.623 V), and the settling run and the model keep the vco bench's tuning.
+At tt the held pass of the whole deck ran at 2.4183 GHz at 0.489 V on band 8, where the vco bench's tuning gives the channel, 2.4333 GHz, and at ss_hot 16 MHz below the vco bench, which took the channel off band 11 (next section).
 
-- Cause: not confirmed. The vco bench loads vcobuf with 30 and 20 fF, while in the loop it drives the divider's first cell and retiming through their coupling capacitors and the output buffer, so the buffer's Miller capacitance at the tank is larger.
-- Next step: load vcobuf in the vco bench with the divider's and the output buffer's inputs, and rerun the vco and model benches.
+- Cause: the integration method, not the load. The whole deck integrated by Gear order 2 at 40 steps an oscillator cycle, which damps the tank and lowers its frequency, while the vco bench integrates by the trapezoidal rule at 50 steps. The vco bench's own deck of band 8 at 0.4889 V (tt, schematic, hand runs of the deck that the loop bench wrote) read 2.43327 GHz by trapezoid at 50 steps a cycle, 2.43151 GHz by trapezoid at 40, 2.41816 GHz by Gear 2 at 40 and 2.43150 GHz by Gear 2 at 80. The first 30 ns of the whole deck at tt read 2.4171 GHz by Gear 2 and 2.4300 GHz by trapezoid, with 3103 and 3042 time points.
+- Fix: the whole deck integrates by the trapezoidal rule. The settling deck keeps Gear 2 at its 100 ps steps, because its oscillator is a behavioural phase. The held pass then runs within 2 MHz of the vco bench's tuning at every corner (table), the band that the search chose at ss_hot reaches the channel, and the whole deck takes about 10 % less CPU time a ns. The first compared edge of the transistor run now lands within 11 ps of the 1 ns preset error, where it had landed 0.52 to 1.43 ns late, because the held pass's edges need only a small move to the corrected frequency.
+
+| Loop bench, CI length, working tree after commit ae269bc | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, after the search | 8 | 11 | 3 |
+| held pass (GHz) at the vco bench's control voltage | 2.43129 | 2.43103 | 2.43186 |
+| control voltage for the channel, vco bench (V) | 0.4889 | 0.6933 | 0.6604 |
+| whole-deck preset (V) | 0.5081 | 0.7216 | 0.6742 |
+| transistor run's initial error (ns) | 0.989 | 1.009 | 0.994 |
+| correction_ratio | 0.986 | 0.999 | 1.007 |
+
 
 ## Settling run stopped on a step too small
 
@@ -98,5 +108,5 @@ At ss_hot the held pass stopped at its operating point, both for the bias cell's
 
 At ss_hot the held pass ran on band 11, which the vco bench's search chose at vmid, and the bench stopped: the band does not reach the channel in the whole deck, 16.0 MHz below the vco bench's tuning (loop bench hand run with `SIKOR_LOOP_FULL=1`, working tree before commit c7fc673, schematic).
 
-- Cause: the whole deck runs below the vco bench (vco-bench-load), and at ss_hot band 11 holds the channel at 0.69 V with 83 MHz/V, so the whole deck would need more than the 0.9 V end of the control window.
-- Fix: when the preset falls off the band, the bench measures the blocks again with the band search aimed at the channel plus that offset, and runs the held pass again. At ss_hot it then uses band 12 at a whole-deck preset of 0.51 V. The cause itself stays open (vco-bench-load).
+- Cause: the whole deck ran below the vco bench (previous section), and at ss_hot band 11 holds the channel at 0.69 V with 83 MHz/V, so the whole deck would have needed more than the 0.9 V end of the control window.
+- Fix: when the preset falls off the band, the bench measures the blocks again with the band search aimed at the channel plus that offset, and runs the held pass again. With the whole deck integrated by the trapezoidal rule, ss_hot keeps band 11 at a whole-deck preset of 0.722 V and the search is not repeated. The repeat stays for a band that ends within a few MHz of the channel.
