@@ -23,6 +23,14 @@ WARM_PERIODS = 1
 REPEATS = 1
 TIME_STEP = 20e-12
 REFDIV2_SETTLE = 8e-9
+PHASE_PERIODS = 2
+PHASE_DIV_DELAY = 1.25e-9
+PHASE_DRIFT = 5e-12
+# The replayed period starts this long before a PH0 rise, where PH0 and GATE are both flat.
+REPLAY_LEAD = 3.5e-9
+# refdiv2's output resistance at tt, from 50 uA steps into PH0 while high and GATE while high,
+# which is their state when the PFD resets.
+DRIVE_RESISTANCE = {"ref": 640.0, "gate": 250.0}
 REFIN_LOW = 0.2e-9
 ENABLE_AT = 0.5e-9
 REFIN_START = 1e-9
@@ -36,6 +44,7 @@ CP_PORTS = ["UP", "UPB", "DN", "DNB", "GATE", "OFFEN", "T0", "T1", "T2", "T3", "
             "VLO", "VMID", "VHI", "OUT", "IB", "VCC", "VDD", "VSS"]
 REFDIV2_PORTS = ["REFIN", "EN", "PS0", "PS1", "PH0", "PH90", "PH180", "PH270", "GATE", "VDD", "VSS"]
 WIRES = {"ref": "10f", "gate": "20f", "stb": "10f", "ph90": "5f", "ph180": "5f", "ph270": "5f"}
+REPLAYED = ("ref", "gate")
 PROBES = ["v(ref)", "v(div)", "v(gate)", "v(up)", "v(dn)", "v(held)", "i(vsense)"]
 
 
@@ -189,6 +198,42 @@ def offset_current(time, current, windows):
     return float(np.mean(values))
 
 
+def replay_period(time, voltage, current, resistance, edge, period=PERIOD, lead=REPLAY_LEAD):
+    """One period of the source voltage that, behind resistance, puts voltage on the recorded load.
+
+    current flows from the driver into the load. The period starts lead before edge and comes
+    back as (time from its start, voltage), with the small step between its ends spread over it
+    so that it repeats without a jump.
+    """
+    time, voltage, current = (np.asarray(array, dtype=float) for array in (time, voltage, current))
+    if time.ndim != 1 or time.shape != voltage.shape or time.shape != current.shape or time.size < 3:
+        raise PumpError("time, voltage and current must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise PumpError("the record holds a NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise PumpError("the record's time does not rise")
+    start = edge - lead
+    stop = start + period
+    if start < time[0] or stop > time[-1]:
+        raise PumpError(f"the record does not cover {start:.4e} to {stop:.4e} s")
+    inside = (time > start + 1e-15) & (time < stop - 1e-15)
+    points = np.concatenate(([start], time[inside], [stop]))
+    source = np.interp(points, time, voltage + resistance * current)
+    source -= (source[-1] - source[0]) * (points - start) / period
+    return points - start, source
+
+
+def settled_edge(edges, stop, period=PERIOD, lead=REPLAY_LEAD, drift=PHASE_DRIFT):
+    """Last PH0 rise whose replay window ends by stop, checked against the period before it."""
+    edges = np.asarray(edges, dtype=float)
+    fits = edges[edges - lead + period <= stop]
+    if fits.size < 2:
+        raise PumpError("the phase run holds fewer than two PH0 edges before its last window")
+    if abs(fits[-1] - fits[-2] - period) > drift:
+        raise PumpError(f"PH0 period {(fits[-1] - fits[-2]) * 1e9:.4f} ns has not settled")
+    return float(fits[-1])
+
+
 # DECK
 
 def ports(netlist_text, cell):
@@ -293,6 +338,29 @@ def reference_lines(netlist_text, vdd, stop):
             *[f"Cwire_{net} {net} 0 {load}" for net, load in WIRES.items()]]
 
 
+def replay_source(net, points, origin, period=PERIOD):
+    """B source and drive resistor repeating one recorded period of net, whose period 0 starts at origin."""
+    times, values = points
+    if len(times) < 3 or times[0] != 0 or abs(times[-1] - period) > 1e-15:
+        raise PumpError(f"the {net} replay does not span exactly one period")
+    phase = f"time - {origin:.9e} - {period:.4e} * floor((time - {origin:.9e}) / {period:.4e})"
+    pairs = ", ".join(f"{t:.6e}, {v:.6f}" for t, v in zip(times, values))
+    return [f"B{net} {net}_drive 0 V=pwl({phase}, {pairs})",
+            f"R{net}_drive {net}_drive {net} {DRIVE_RESISTANCE[net]:g}"]
+
+
+def replay_lines(replays, first_edge):
+    origin = first_edge - REPLAY_LEAD
+    lines = ["* Bench stimulus in place of refdiv2: each B source repeats one settled period of the",
+             "* phase run, in which refdiv2 drives this PFD and pump. Its voltage is the recorded net",
+             "* plus the recorded load current times the resistor, so the net follows the phase run",
+             "* and the resistor, near refdiv2's own output resistance, takes the PFD's kickback.",
+             "* B sources set no breakpoints, unlike a PWL source at every sample."]
+    for net in REPLAYED:
+        lines += replay_source(net, replays[net], origin)
+    return lines + [f"Cwire_{net} {net} 0 {WIRES[net]}" for net in REPLAYED]
+
+
 def pump_line(netlist_text, nets):
     if ports(netlist_text, "cp") != CP_PORTS:
         raise PumpError("cp ports are not " + " ".join(CP_PORTS))
@@ -303,7 +371,7 @@ def supply_lines(vdd, vcc):
     return [f"Vdd vdd 0 {vdd}", f"Vcc vcc 0 {vcc}"]
 
 
-def deck(header, netlists, netlist_text, vdd, vcc, first_edge, step=TIME_STEP):
+def deck(header, netlists, netlist_text, vdd, vcc, first_edge, replays, step=TIME_STEP):
     delays, levels, _ = schedule(first_edge)
     stop = first_edge + (len(delays) - 0.5) * PERIOD + 0.1e-9
     release = first_edge - HOLD_LEAD
@@ -315,14 +383,19 @@ def deck(header, netlists, netlist_text, vdd, vcc, first_edge, step=TIME_STEP):
              *[f".include {path}" for path in (header, *netlists)],
              *supply_lines(vdd, vcc),
              "",
-             "* REFERENCE AND GATE FROM REFDIV2, DIVIDER THROUGH 50 OHM",
-             *reference_lines(netlist_text, vdd, stop),
+             "* REFERENCE AND GATE REPLAYED, DIVIDER THROUGH 50 OHM",
+             *replay_lines(replays, first_edge),
+             "* This source drives nothing. Its corners are REFIN's edges, so that the time grid restarts",
+             "* before each replayed edge as it did with refdiv2. Without them the grid's phase at PH0 and",
+             "* GATE follows the divider's edges and moves with the offset.",
+             f"Vgrid grid 0 PWL({reference_source(vdd, stop)})",
+             "Rgrid grid 0 1k",
              f"Vdiv div_s 0 PWL({divider_source(delays, vdd, first_edge)})",
              "Rdiv div_s div 50",
              "",
              "* CONTROLS",
-             "* The detector is held until refdiv2 runs. The offset is enabled from the start, so that",
-             "* the bias lines settle to its switching during refdiv2's start-up.",
+             "* The detector is held until the reference has run for a while. The offset is enabled",
+             "* from the start, so that the bias lines settle to its switching.",
              f"Vhold hold 0 PWL(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)",
              "",
              "* BIAS",
@@ -349,21 +422,50 @@ def deck(header, netlists, netlist_text, vdd, vcc, first_edge, step=TIME_STEP):
              "set filetype=binary",
              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
              f"write pump.raw {' '.join(PROBES)}",
+             "rusage time",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
 
 
 def phase_deck(header, netlists, netlist_text, vdd, vcc):
-    lines = ["* refdiv2 phase before the pump run",
+    """refdiv2 into the PFD and pump, whose outputs the pump run replays."""
+    stop = REFDIV2_SETTLE + PHASE_PERIODS * PERIOD
+    delays = [PHASE_DIV_DELAY] * (PHASE_PERIODS + 1)
+    controls = {"UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "GATE": "gate", "OFFEN": "vdd",
+                "T0": "0", "T1": "0", "T2": "0", "T3": "vdd", "PLO": "0", "PMID": "0", "PHI": "0",
+                "VLO": "vlo", "VMID": "vmid", "VHI": "vhi", "OUT": "cp_out", "IB": "ib", "VCC": "vcc",
+                "VDD": "vdd", "VSS": "0"}
+    probes = [f"v({net})" for net in REPLAYED] + [f"i(vprobe_{net})" for net in REPLAYED]
+    lines = ["* refdiv2 phase and outputs for the pump run",
              *[f".include {path}" for path in (header, *netlists)],
              *supply_lines(vdd, vcc),
-             *reference_lines(netlist_text, vdd, REFDIV2_SETTLE + 2 * PERIOD),
+             "",
+             "* REFERENCE",
+             *[line.replace(" ref ", " ref_drive ").replace(" gate ", " gate_drive ")
+               if line.startswith("Xref ") else line for line in reference_lines(netlist_text, vdd, stop)],
+             *[f"Vprobe_{net} {net}_drive {net} 0" for net in REPLAYED],
+             "",
+             "* LOADS AS IN THE PUMP RUN",
+             "* The detector runs at one offset from the receiver's phase, so that REF sees the same",
+             "* PFD states at its edges as in every pump period. OUT is held at the middle level.",
+             f"Vdiv div_s 0 PWL({divider_source(delays, vdd, REFIN_START)})",
+             "Rdiv div_s div 50",
+             f"Vhold hold 0 PWL(0 {vdd} {REFDIV2_SETTLE:.6e} {vdd} {REFDIV2_SETTLE + EDGE:.6e} 0)",
+             *bias_lines(netlist_text),
+             instance("Xpfd", "pfd", netlist_text, {"REF": "ref", "DIV": "div", "HOLD": "hold", "UP": "up",
+                                                    "UPB": "upb", "DN": "dn", "DNB": "dnb", "VDD": "vdd",
+                                                    "VSS": "0"}),
+             *[f"Cwire_{net} {net} 0 5f" for net in ("up", "dn")],
+             pump_line(netlist_text, controls),
+             f"Vlevel cp_out 0 {NOMINAL_LEVEL}",
+             "",
              ".option method=trap",
              ".control",
              "set filetype=binary",
-             f"tran {TIME_STEP:.3e} {REFDIV2_SETTLE + 2 * PERIOD:.6e} 0 {TIME_STEP:.3e}",
-             "write phase.raw v(ref)",
+             f"tran {TIME_STEP:.3e} {stop:.6e} 0 {TIME_STEP:.3e}",
+             f"write phase.raw {' '.join(probes)}",
+             "rusage time",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -403,15 +505,23 @@ def static_deck(header, netlists, netlist_text, vdd, vcc):
     return "\n".join(lines) + "\n"
 
 
-def first_ph0_edge(header, netlists, netlist_text, vdd, vcc, folder):
-    """Time of the first PH0 rising edge of refdiv2 after its start-up, from a short run of its own."""
+def reference_run(header, netlists, netlist_text, vdd, vcc, folder):
+    """First PH0 rise after refdiv2's start-up, and a settled period of PH0 and GATE to replay."""
     spice.run(phase_deck(header, netlists, netlist_text, vdd, vcc), folder, "phase")
     raw = spice.read_raw(folder / "phase.raw")
-    edges = waves.crossings(raw["time"], raw["v(ref)"], vdd / 2, "rise")
+    return reference_replays(raw, vdd)
+
+
+def reference_replays(raw, vdd):
+    time = raw["time"]
+    edges = waves.crossings(time, raw["v(ref)"], vdd / 2, "rise")
     edges = edges[edges > REFDIV2_SETTLE]
     if edges.size == 0:
         raise PumpError("refdiv2 gives no PH0 edge")
-    return float(edges[0])
+    replayed = settled_edge(edges, time[-1])
+    replays = {net: replay_period(time, raw[f"v({net})"], raw[f"i(vprobe_{net})"], DRIVE_RESISTANCE[net],
+                                  replayed) for net in REPLAYED}
+    return float(edges[0]), replays
 
 
 # RESULTS
@@ -529,8 +639,8 @@ def main():
     spice.run(static_deck(header, netlists, text, vdd, vcc), folder, "static")
     sweep, currents, leaks, nominal_point = static_currents(folder)
 
-    first_edge = first_ph0_edge(header, netlists, text, vdd, vcc, folder)
-    spice.run(deck(header, netlists, text, vdd, vcc, first_edge), folder, "pump")
+    first_edge, replays = reference_run(header, netlists, text, vdd, vcc, folder)
+    spice.run(deck(header, netlists, text, vdd, vcc, first_edge, replays), folder, "pump")
     found = measure(spice.read_raw(folder / "pump.raw"), vdd, first_edge)
 
     for level, result in found["levels"].items():

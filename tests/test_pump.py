@@ -376,12 +376,125 @@ DECK_NETLIST = NETLIST + """.subckt pfd REF DIV HOLD UP UPB DN DNB VDD VSS
 """
 
 
+def flat_replays():
+    times = np.linspace(0, pump.PERIOD, 11)
+    return {net: (times, np.zeros_like(times)) for net in pump.REPLAYED}
+
+
 def test_deck_keeps_exactly_what_the_measurement_reads():
-    lines = pump.deck("header.lib", ["cells.spice"], DECK_NETLIST, 1.2, 1.5, 11e-9).splitlines()
+    lines = pump.deck("header.lib", ["cells.spice"], DECK_NETLIST, 1.2, 1.5, 11e-9, flat_replays()).splitlines()
     saved = next(line for line in lines if line.startswith(".save")).split()[1:]
     written = next(line for line in lines if line.startswith("write pump.raw")).split()[2:]
     raw, _ = synthetic_run()
     assert sorted(saved) == sorted(written) == sorted(set(raw) - {"time"})
+
+
+def test_pump_deck_replays_the_reference_instead_of_refdiv2():
+    text = pump.deck("header.lib", ["cells.spice"], DECK_NETLIST, 1.2, 1.5, 11e-9, flat_replays())
+    assert not [line for line in text.splitlines() if line.rstrip().endswith(" refdiv2")]
+    assert "Rref_drive ref_drive ref 640" in text
+    assert "Rgate_drive gate_drive gate 250" in text
+    assert "Cwire_ref ref 0 10f" in text and "Cwire_gate gate 0 20f" in text
+    grid = next(line for line in text.splitlines() if line.startswith("Vgrid grid 0 PWL("))
+    assert grid == f"Vgrid grid 0 PWL({pump.reference_source(1.2, 11e-9 + 34.5 * pump.PERIOD + 0.1e-9)})"
+
+
+def test_phase_deck_probes_what_the_replay_reads():
+    text = pump.phase_deck("header.lib", ["cells.spice"], DECK_NETLIST, 1.2, 1.5)
+    written = next(line for line in text.splitlines() if line.startswith("write phase.raw")).split()[2:]
+    assert sorted(written) == ["i(vprobe_gate)", "i(vprobe_ref)", "v(gate)", "v(ref)"]
+    assert "Xref refin en vdd vdd ref_drive ph90 ph180 ph270 gate_drive stb vdd 0 refdiv2" in text
+    assert "Xpfd ref div hold" in text
+    assert "Vprobe_ref ref_drive ref 0" in text
+
+
+# REPLAY
+
+def recorded_period(step=2e-12, stop=40e-9):
+    """A trapezoid PH0 with 40 ps edges at 11 ns plus whole periods and its load current into 30 fF."""
+    time = np.arange(0, stop + step / 2, step)
+    phase = np.mod(time - 11e-9, pump.PERIOD)
+    rise = np.clip(phase / 40e-12, 0, 1)
+    fall = np.clip((phase - pump.PERIOD / 2) / 40e-12, 0, 1)
+    voltage = 1.2 * (rise - fall)
+    current = 30e-15 * np.gradient(voltage, time)
+    return time, voltage, current
+
+
+def test_replay_adds_the_drop_across_the_drive_resistor():
+    time, voltage, current = recorded_period()
+    times, source = pump.replay_period(time, voltage, current, 640.0, 31e-9)
+    assert times[0] == 0 and times[-1] == pytest.approx(pump.PERIOD, abs=1e-18)
+    # The rise sits REPLAY_LEAD into the period. 30 fF at 30 V/ns is 0.9 mA, 0.576 V across 640 ohm.
+    middle = np.argmin(np.abs(times - pump.REPLAY_LEAD - 20e-12))
+    assert source[middle] == pytest.approx(0.6 + 0.576, abs=0.01)
+    falling = np.argmin(np.abs(times - pump.REPLAY_LEAD - pump.PERIOD / 2 - 20e-12))
+    assert source[falling] == pytest.approx(0.6 - 0.576, abs=0.01)
+    flat = np.argmin(np.abs(times - pump.REPLAY_LEAD - 2e-9))
+    assert source[flat] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_replay_joins_its_ends():
+    time, voltage, current = recorded_period()
+    voltage = voltage + 1e-3 * time / 40e-9
+    times, source = pump.replay_period(time, voltage, current, 250.0, 31e-9)
+    assert source[0] == pytest.approx(source[-1], abs=1e-12)
+    assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("edge", [2e-9, 38e-9])
+def test_replay_outside_the_record_raises(edge):
+    time, voltage, current = recorded_period()
+    with pytest.raises(pump.PumpError):
+        pump.replay_period(time, voltage, current, 640.0, edge)
+
+
+def test_replay_of_a_garbled_record_raises():
+    time, voltage, current = recorded_period()
+    with pytest.raises(pump.PumpError):
+        pump.replay_period(time, voltage, current[:-1], 640.0, 31e-9)
+    with pytest.raises(pump.PumpError):
+        pump.replay_period(time, voltage, np.where(time > 30e-9, np.nan, current), 640.0, 31e-9)
+    with pytest.raises(pump.PumpError):
+        pump.replay_period(time[::-1], voltage, current, 640.0, 31e-9)
+
+
+def test_settled_edge_is_the_last_that_fits():
+    edges = np.array([11e-9, 21e-9, 31e-9, 41e-9])
+    assert pump.settled_edge(edges, 40e-9) == 31e-9
+    assert pump.settled_edge(edges, 50e-9) == 41e-9
+    with pytest.raises(pump.PumpError):
+        pump.settled_edge(edges, 25e-9)
+    with pytest.raises(pump.PumpError):
+        pump.settled_edge(np.array([11e-9, 21.02e-9, 31e-9]), 30e-9)
+
+
+def test_replay_source_repeats_from_its_origin():
+    times = np.array([0.0, 1e-9, pump.PERIOD])
+    lines = pump.replay_source("ref", (times, np.array([0.0, 1.2, 0.0])), 7.5e-9)
+    assert lines[0].startswith("Bref ref_drive 0 V=pwl(time - 7.500000000e-09 - 1.0000e-08 * floor((time - 7.5")
+    assert lines[0].endswith("0.000000e+00, 0.000000, 1.000000e-09, 1.200000, 1.000000e-08, 0.000000)")
+    assert lines[1] == "Rref_drive ref_drive ref 640"
+    with pytest.raises(pump.PumpError):
+        pump.replay_source("ref", (times[:2], np.array([0.0, 1.2])), 7.5e-9)
+
+
+def test_reference_replays_from_a_phase_record():
+    time, voltage, current = recorded_period(stop=30e-9)
+    gate = np.roll(voltage, -int(round(1.6e-9 / 2e-12)))
+    raw = {"time": time, "v(ref)": voltage, "v(gate)": gate, "i(vprobe_ref)": current,
+           "i(vprobe_gate)": np.zeros_like(time)}
+    first, replays = pump.reference_replays(raw, 1.2)
+    assert first == pytest.approx(11e-9 + 20e-12, abs=1e-12)
+    ref_times, ref_source = replays["ref"]
+    # The replay puts the PH0 crossing, mid-rise, exactly REPLAY_LEAD into its period.
+    assert np.interp(pump.REPLAY_LEAD, ref_times, ref_source) == pytest.approx(0.6 + 0.576, abs=0.01)
+    assert np.interp(pump.REPLAY_LEAD + 1e-9, ref_times, ref_source) == pytest.approx(1.2, abs=1e-6)
+    gate_times, gate_source = replays["gate"]
+    assert np.interp(pump.REPLAY_LEAD - 1.6e-9, gate_times, gate_source) == pytest.approx(0.6, abs=0.01)
+    del raw["i(vprobe_gate)"]
+    with pytest.raises(KeyError):
+        pump.reference_replays(raw, 1.2)
 
 
 # STATIC SWEEPS

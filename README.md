@@ -33,9 +33,12 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 Every figure is from the schematic (no block is drawn yet) at the corner named. Block, spur,
 model and logic rows come from one `signoff sim signoff/sikor.toml coil vco divider pump outbuf
 spur model logic -j 4` of commit 1776cc3, which runs each row at its own corners and the 20 pump
-samples. The loop rows at tt come from `signoff sim signoff/sikor.toml loop --corner tt` of the
-same commit, as CI runs it, and those at ss_hot and ff_cold from the hand runs in Loop to lock,
-whose transistor runs are those of CI. A whole `bash .ci/run` was started on a fresh clone but not
+samples. The pump rows come from `signoff sim signoff/sikor.toml pump` at each corner and with
+`--samples 20` at tt, with PH0 and GATE replayed in place of refdiv2 (the note Pump bench cost),
+on the working tree of the commit that made that change. The loop rows, except lock and channel,
+come from `signoff sim signoff/sikor.toml loop --corner tt,ss_hot,ff_cold -j 3` as CI runs it,
+on the working tree of the commit that moved the whole deck to the trapezoidal rule; lock and
+channel come from the hand runs in Loop to lock. A whole `bash .ci/run` was started on a fresh clone but not
 finished in this session (Run time). Limits are the specification's; the model's figures are
 estimates from measured block figures, as the note Phase-domain model says.
 
@@ -49,8 +52,8 @@ estimates from measured block figures, as the note Phase-domain model says.
 | retime_margin_temp (ps), project row | at least 80 | -40 C: 138.9, 125 C: 108.0 | | | divider bench, schematic |
 | ref_spur (dBc) | at most -45 | -63.67 | -67.56 | -60.55 | spur bench, schematic |
 | gating_gain (dB), stretch | at least 6 | 8.22 | 7.78 | 8.27 | spur bench, schematic |
-| pump_slope (%), 20 samples | at most 10 | 1.399 to 2.124 | | | pump bench, schematic |
-| pump_slope_pvt (%) | at most 10 | 1.989 | 1.628 | 1.229 | pump bench, schematic |
+| pump_slope (%), 20 samples | at most 10 | 1.291 to 2.266 | | | pump bench, schematic |
+| pump_slope_pvt (%) | at most 10 | 1.861 | 1.230 | 1.503 | pump bench, schematic |
 | jitter (ps), estimate | at most 2.0 | 1.731 | 1.469 | 1.745 | model |
 | bandwidth (MHz) | 1.5 to 2.5 | 1.634 | 2.336 | 1.566 | model |
 | peaking (dB) | at most 2.0 | 1.624 | 1.423 | 1.835 | model |
@@ -60,9 +63,9 @@ estimates from measured block figures, as the note Phase-domain model says.
 | lock_typ (us) | at most 5 | not measured in CI (pending); 2.160 in a 3.97 us run outside CI | | | loop bench, settling run |
 | lock (us) | at most 5 | as lock_typ | not measured in CI; no lock time in a 4.35 us run outside CI | not measured in CI; 1.740 outside CI | loop bench, settling run |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run |
-| lock_correction | 0.5 to 2.0 | 0.926 | 0.955 | 0.833 | loop bench, transistor and settling runs |
+| lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | loop bench, transistor and settling runs |
 | channel (ppm) | at most 10 | not measured in CI; 1.333 outside CI | not measured | not measured in CI; 4.331 outside CI | loop bench, settling run |
-| model_match (%) | at most 20 | 0.94 | 4.86 (4.35 us run) | 2.06 (3.11 us run) | loop bench against the model |
+| model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | loop bench against the model, 0.3 us settling run |
 | power (mW) | at most 50 | 21.17 | | | loop bench, transistor run |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
@@ -71,9 +74,7 @@ estimates from measured block figures, as the note Phase-domain model says.
 | logic_failures | at most 0 | 0 | | | logic bench (Icarus) |
 | flow_setup, flow_hold, flow_violations, logic_power | | not built (pending) | | | OpenROAD flow |
 
-At ss_hot the loop's band search is made again for the whole deck: the vco bench's band 11 leaves
-the channel past the control window there, because the whole deck runs about 16 MHz below the vco
-bench (vco-bench-load), and band 12 is used. Rows of the specification that no bench serves yet,
+Rows of the specification that no bench serves yet,
 the parts not built, and every open design item are listed in `signoff/pending`, which CI prints.
 
 ## Loop bench
@@ -86,12 +87,12 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
 
 - Ten comparison periods of the whole transistor deck, with the modulator in Icarus through
   d_cosim. A held pass of the same deck (105 ns) gives the divider's edges and the deck's own
-  frequency, the filter is preset to the control voltage that gives the channel on that deck, and
-  the reference is delayed so that the first compared divider edge arrives 1 ns after the pump's
-  operating point. It lands 0.5 to 1.4 ns late over the corners, because the preset's change of
-  frequency moves the held pass's edges imperfectly (transistor-run-error on the pending list).
-  This run gives count_errors (divider periods whose length differs from the modulator's ratio),
-  the control-voltage change and power_mw.
+  frequency, within 2 MHz of the vco bench's tuning, the filter is preset to the control voltage
+  that gives the channel on that deck, and the reference is delayed so that the first compared
+  divider edge arrives 1 ns after the pump's operating point. The whole deck integrates by the
+  trapezoidal rule at 40 steps an oscillator cycle, as the vco bench does at 50. This run gives
+  count_errors (divider periods whose length differs from the modulator's ratio), the
+  control-voltage change and power_mw.
 - The settling run: bias, refdiv2, pfd, cp and lpf as transistors with the logic through d_cosim,
   and a behavioural oscillator and divider (`bench/standin.sp`) fitted at the corner to the
   tuning and the divider delay, with the control port drawn as a kit rppd and cap_cmim. It starts

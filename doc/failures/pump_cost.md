@@ -41,6 +41,37 @@ The 0.60 and 0.90 V charges did not change by more than 0.01 fC with two or ten 
 
 The pump deck now saves only the seven vectors that the bench reads. The raw file is unchanged to the byte and the CPU time is unchanged within the machine's run-to-run spread (plus or minus 4 %), but ngspice's peak memory falls from 156 to 34 MB.
 
+## Replaying refdiv2
+
+The pump transient now runs without refdiv2. A B source replays each of its outputs PH0 (net ref) and GATE behind a resistor near refdiv2's own output resistance, into the same PFD, pump and wire capacitances as before. The resistors are 640 ohm on ref and 250 ohm on gate, from 50 uA steps into PH0 and GATE while high (their state when the PFD resets) in a scratch run at tt (build/pump_replay/rout).
+
+The phase run now loads refdiv2 as the pump run does. It holds the PFD (released at 8 ns, DIV 1.25 ns after each REFIN rise), the pump and its bias with OUT at 0.60 V, and the wires, and it records the current into ref and gate through 0 V sources. The replay repeats one period of this run, starting 3.5 ns before its second PH0 rise after 8 ns, where both nets are flat. Its voltage is the recorded net plus the recorded current times the resistor, so the net follows the phase run, and the resistor takes the PFD's kickback at the reset, which moves with the offset. The step between the ends of the period is a few microvolts and is spread over it.
+
+Two effects of the change were not intended:
+
+- The first PH0 edge now comes from the loaded run and lies 12 ps later than before (11.349 against 11.337 ns at tt). The divider edges follow it, so the measured offsets read 0.420 to 2.080 ns instead of 0.409 to 2.069 ns, and every charge at tt is about 4.1 fC higher. This is a placement change of the kind described above.
+- B sources set no breakpoints. Without REFIN's source the grid's phase at the replayed edges followed the divider's edges and moved with the offset. That version read 1.497, 1.418 and 2.439 % at tt, ss_hot and ff_cold, with jagged slopes at ff_cold. The deck therefore keeps a PWL source with REFIN's corners that drives only a 1 kohm resistor, so that the grid restarts before each replayed edge as it did with refdiv2.
+
+CPU figures are user time of ngspice or of the whole `signoff sim ... --samples 0 -j 1` run under /usr/bin/time, on the shared machine with 7 to 11 ngspice jobs on 8 cores. The refdiv2 row at tt is a hand run (build/pump_replay/orig_tt) of the pump deck that signoff had written for tt with the previous bench. Its figures and those at ss_hot and ff_cold are the previous bench's signoff figures. All figures come from the schematic.
+
+| Bench | Corner | Pump transient (s) | Whole run (s) | 0.30 V (%) | 0.60 V (%) | 0.90 V (%) |
+|---|---|---|---|---|---|---|
+| refdiv2 | tt | 136.9 | not run | 1.989 | 1.439 | 1.445 |
+| refdiv2 | ss_hot | not run | not run | 1.628 | 1.180 | 0.869 |
+| refdiv2 | ff_cold | not run | not run | 1.229 (worst level) | | |
+| replay, no REFIN corners | tt | 84.8 | 102.4 | 1.497 | 0.553 | 0.809 |
+| replay, no REFIN corners | ss_hot | 80.8 | 97.4 | 1.418 | 0.852 | 0.664 |
+| replay, no REFIN corners | ff_cold | 78.9 | 96.5 | 2.439 | 2.165 | 2.129 |
+| replay | tt | 90.8 | 104.8 | 1.861 | 1.024 | 1.192 |
+| replay | ss_hot | 94.5 | 109.9 | 1.230 | 1.055 | 0.644 |
+| replay | ff_cold | 90.9 | 105.5 | 1.503 | 1.116 | 1.139 |
+
+The replay rows come from build/pump_replay/replay_CORNER and build/pump_replay/grid_CORNER. With REFIN's corners the worst figure moves by -0.13, -0.40 and +0.27 percentage points at the three corners, inside the placement noise. The smaller figures at tt come mostly from the slope at 1.86 ns, whose kink from refdiv2's switching at the pulse end is gone (386.2 against 383.9 uA at 0.30 V, rounded). The other figures (icp_ua, offset_ua, op_point_ns, gate_width_ns, pfd_latency_ns) agree to 0.2 uA and 2 ps at tt.
+
+Over the 20 mismatch samples at tt (build/pump_replay/grid_samples, `--samples 20 -j 4`) the worst figure is 2.266 % (sample 6) against 2.124 % (sample 5) before. Sample by sample the figure moves by -0.51 to +0.87 percentage points, with a mean of -0.03, so one sample moves by more than the placement noise. The pump transient took 92.1 s on average and at most 105.8 s in these runs.
+
+The pump transient falls by a third, but the phase run grows from 2.7 s to 12.6 to 14.1 s, because it now simulates the PFD, pump and bias for 28 ns from their operating point. The whole run therefore falls by about a quarter (from about 140 s, the transient plus the 4 s of the other decks, to 105 s). Without refdiv2 the PFD and pump still need about 90 s at 20 ps.
+
 ## Open items
 
-- The pump bench costs 1.6 to 2.4 core-minutes a run at tt here, against the 0.8 core-minutes that the CI budget leaves it. Reaching that needs a change to what the bench simulates, for example PH0 and GATE replayed from the phase run in place of refdiv2 (58 of the 199 transistors and most of the small steps), and has not been tried.
+- The pump bench costs about 1.7 core-minutes a run at tt here with the replay, against the 0.8 core-minutes that the CI budget leaves it. The transient without refdiv2 is still the PFD and pump at 20 ps. A phase run with an equivalent load in place of the whole PFD, pump and bias would save up to 10 s of it.
