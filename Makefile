@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics cosim rtl test loop-whole loop-lock crossings clean
+.PHONY: all netlists schematics cosim rtl test loop-whole loop-lock crossings divider-range clean
 
 all: netlists cosim rtl
 
@@ -43,6 +43,13 @@ loop-lock: all
 # Shortest block benches at the crossing corners, about 40 core-minutes on three cores; outside CI.
 crossings: netlists
 	$(PYTHON) -m bench.crossings
+
+# Divider counts at the top of each corner's tuning, where the band search and the calibration
+# presets can take the oscillator: band 15 at 0.9 V in the vco bench, and about 2 % above; outside CI.
+divider-range: netlists
+	$(PYTHON) -m bench.divider --corner tt --folder build/divider-range/tt --counts-at 2.72 2.80
+	$(PYTHON) -m bench.divider --corner ss_hot --folder build/divider-range/ss_hot --counts-at 2.60 2.65
+	$(PYTHON) -m bench.divider --corner ff_cold --folder build/divider-range/ff_cold --counts-at 2.85 2.90
 
 clean:
 	rm -rf build

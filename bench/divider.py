@@ -601,7 +601,7 @@ def retime_margin(setup, records, bias_current, tag):
     return {"setup": later, "hold": -hold, "clock_to_q": min(reference)}
 
 
-def one_frequency(header, netlist, vdd, vcc, frequency, write_delay, folder, temperature):
+def one_frequency(header, netlist, vdd, vcc, frequency, write_delay, folder, temperature, counts_only=False):
     period = 1 / frequency
     tag = f"divider_{frequency / 1e6:.0f}"
     netlist_text = pathlib.Path(netlist).read_text()
@@ -633,6 +633,9 @@ def one_frequency(header, netlist, vdd, vcc, frequency, write_delay, folder, tem
         runts[label] = cml_runts(time[judged], differential(vectors, pair)[judged])
     for net in CMOS_NETS:
         runts[net] = cmos_runts(time[judged], vectors[net][judged], vdd)
+    if counts_only:
+        latches = np.concatenate([waves.crossings(time, vectors[net], vdd / 2, "rise") for net in LATCH_NETS])
+        return {"errors": errors, "runts": runts, "window": first_latch(edges, latches)}
 
     # delay, latency and P window
     modulus = differential(vectors, CML_NETS["modulus out"])
@@ -668,6 +671,31 @@ def one_frequency(header, netlist, vdd, vcc, frequency, write_delay, folder, tem
             "written": written, "margins": margins, "supply": supply, "slack": slacks}
 
 
+def counts_at(header, netlist, vdd, vcc, folder, temperature, frequencies):
+    """Counts and runts over the ratio sequence at each frequency, P written at the latest legal time."""
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {frequency: pool.submit(one_frequency, header, netlist, vdd, vcc, frequency, P_LIMIT, folder,
+                                       temperature, True)
+                for frequency in frequencies}
+        results = {frequency: job.result() for frequency, job in jobs.items()}
+    for frequency, result in results.items():
+        mhz = f"{frequency / 1e6:.0f}"
+        runts = sum(times.size for times in result["runts"].values())
+        print(f"cycle errors at {frequency / 1e9:.3f} GHz: {result['errors'].tolist()}", file=sys.stderr)
+        print(f"count_error_{mhz} = {int(np.max(np.abs(result['errors'])))}")
+        print(f"runts_{mhz} = {runts}")
+        print(f"p_window_{mhz}_ns = {float(result['window'].min()) * 1e9:.3f}")
+        if np.any(result["errors"]) or runts:
+            failures.append(f"the divider miscounts or gives a runt at {frequency / 1e9:.3f} GHz")
+        if result["window"].min() < P_LIMIT:
+            failures.append(f"a P latch closes before {P_LIMIT * 1e9:.1f} ns at {frequency / 1e9:.3f} GHz")
+    for failure in failures:
+        print(f"divider: {failure}", file=sys.stderr)
+    if failures:
+        sys.exit(1)
+
+
 def environment(args):
     if "SIGNOFF_HEADER" in os.environ:
         temperature = os.environ.get("SIGNOFF_TEMP")
@@ -689,11 +717,16 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(HAND_VDD), help="corner of a hand run")
     parser.add_argument("--temp", type=float, help="temperature of a hand run in C, overriding the corner's")
     parser.add_argument("--folder", default=str(spice.ROOT / "build/divider"), help="folder for hand runs")
+    parser.add_argument("--counts-at", type=float, nargs="+", metavar="GHZ",
+                        help="only the counts and runts at these oscillator frequencies (hand runs)")
     args = parser.parse_args()
     header, netlist, vdd, vcc, folder, temperature = environment(args)
     netlist_text = pathlib.Path(netlist).read_text()
     for cell in CELLS:
         subckt_ports(netlist_text, cell)
+    if args.counts_at:
+        counts_at(header, netlist, vdd, vcc, folder, temperature, [ghz * 1e9 for ghz in args.counts_at])
+        return
 
     write = {FREQUENCIES[0]: P_LIMIT, FREQUENCIES[1]: P_EARLY}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -133,8 +133,9 @@ Start-up and lock
      - Leaves after
    * - 0
      - enable
-     - oscillator on, vctrl preset to vmid, band 1000, PFD held, word and mode captured
-     - the first active ph0 edge
+     - oscillator on, vctrl preset to vmid, band 1000, PFD held, word and mode captured, bias
+       cell settling
+     - 50 ph0 periods (500 ns) from the first active ph0 edge
    * - 1
      - band search
      - 100 ns of settling before each count. Four binary steps of 512-period counts keep a band
@@ -171,6 +172,12 @@ Start-up and lock
 A count is the number of divider edges in W ph0 periods, with the divider at the channel's
 ratio and the modulator running, so it is W exactly when the oscillator is on frequency. One count
 is 4.8 MHz at W = 512 and 0.3 MHz at W = 8192. Every window opens and closes on a ph0 edge.
+
+The bias cell is switched by en alone and settles in 250 to 380 ns, so the first search count waits
+500 ns for it, then the 100 ns of state 1. In the logic bench the first window opened 626 ns after
+en. Standby keeps the bias on, and neither a standby exit nor a restart waits again. A stby request
+during the wait is taken when the wait ends, and a reference that is lost during it sets search_fail
+but does not shorten it.
 
 search_fail is set, and the sequencer stays in state 1 with the PFD held, when the top band counts
 below W or the lowest band counts above W. A successful search clears it.
@@ -284,18 +291,39 @@ search at exit instead.
 Reference watchdog
 ------------------
 
-A flop in the ph0 domain toggles on every ph0 edge and reaches the divider domain through a
+A flop in the ph0 domain toggles on every second ph0 edge and reaches the divider domain through a
 two-flop synchronizer. Sampling ph0 itself would not work, because in lock every divider edge
-follows ph0 by a fixed delay and sees one constant level. With no toggle for 64 divider cycles,
-ref_lost is set, and at once lock drops, lol is set, the PFD is held and the offset is switched
-off. Before the first lock this is also search_fail. ref_lost clears only after the ph0 domain
-has acknowledged it, so the sequencer never misses a short loss. Once ph0 is back the sequencer
-relocks from the kept codes, or starts over when no calibration had ended.
+follows ph0 by a fixed delay and sees one constant level. With no toggle for 8 divider cycles while
+the PFD is released, or 64 while it is held, ref_lost is set, and at once lock drops, lol is set,
+the PFD is held and the offset is switched off. Before the first lock this is also search_fail.
+ref_lost clears only after the ph0 domain has acknowledged it, so the sequencer never misses a short
+loss. Once ph0 is back the sequencer relocks from the kept codes, or starts over when no calibration
+had ended.
 
-Until the watchdog acts, every divider edge sets dn and nothing resets it. In the logic bench the
-filter therefore falls from about 0.6 V to the pump's lower rail within the 64 cycles (0.64 us),
-and the relock after the reference returns starts from there. It still completes without a new
-search. A limit of 8 cycles would hold the fall to about 0.25 V.
+Until the watchdog acts, every divider edge sets dn and nothing resets it. With the former limit of
+64 cycles the logic bench's filter fell from about 0.6 V to the pump's lower rail (0.058 V 1 us
+after the loss). With 8 cycles, ref_lost rose 10 divider cycles after the last reference edge and C1
+fell from 0.698 to 0.572 V, the level at which vctrl stood 1 us after the loss. The full dn current
+(about 0.4 mA into the 5 pF of C2) still takes the pump output to the rail within a few nanoseconds,
+so vctrl touches 0.075 V for a few tens of nanoseconds before the pump stops. The relock after the
+reference returns completes without a new search.
+
+The limits were chosen so that no normal operation can trip them:
+
+- Each toggle level lasts 20 ns, longer than the slowest divider cycle (29 periods at 2.2 GHz,
+  13.2 ns). Every level is then sampled at least once, and the divider sees a change at least
+  every third cycle at any rate from 2.2/29 to 2.8/21 GHz and with any modulator sequence, in
+  search, calibration, lock and relock.
+- A toggle on every ph0 edge was not enough. Its 10 ns levels can fall between two divider
+  edges, and near 100 MHz with the phase drifting slowly across ph0 the modulator's alternate
+  early and late edges miss it for long runs. A hand sweep with the modulator of ``model/mash.py``
+  found runs of 1630 cycles with frac 2048 and 10 to 26 with frac 1365. A hand run of the
+  reference-lost case with a limit of 8 and that toggle did not finish its search and calibration.
+- At enable the divider can run before the toggle starts. At a standby exit the runt cycles of the
+  stop and of the start (two each) and the stale synchronizer can add about nine idle cycles,
+  counted by hand. The short limit therefore applies only from the first toggle seen after the
+  synchronized PFD hold falls. The hold falls 32 ph0 periods after a standby exit and eight after
+  enable in manual mode, and a held PFD cannot move the filter.
 
 Registers and status
 --------------------
@@ -372,6 +400,9 @@ Parameters
    * - SHORT_WINDOW, LONG_WINDOW
      - 512, 8192
      - search and lock counts, calibration counts (ph0 periods)
+   * - BIAS_SETTLE
+     - 50
+     - bias cell settling after enable, before the first search settling (ph0 periods)
    * - SEARCH_SETTLE
      - 10
      - settling before each search count (ph0 periods)
@@ -385,9 +416,9 @@ Parameters
    * - RELOCK_WINDOW, PROBATION
      - 2000, 10000
      - 20 us for a lock to return, 100 us that a relock must hold
-   * - WATCHDOG
-     - 64
-     - divider cycles without a reference toggle
+   * - WATCHDOG, WATCHDOG_HELD
+     - 8, 64
+     - divider cycles without a reference toggle, with the PFD released and held
    * - KVCO_MHZ, RATIO_X10, STEP_MV
      - 100, 243, 150
      - the gain and ratio that code 8 suits, and the preset step
@@ -441,12 +472,16 @@ starts or stops. Each case starts from a random phase, and the seed is fixed.
    * - curved tuning, crossing 0.12 V above and below vmid, and an S-shaped tuning
      - trim within 8 % where the secant would miss by 9 to 14 %
      - D21
+   * - enable
+     - first search window no earlier than 500 ns after en, at the vmid preset with the PFD held
+     - bias cell
    * - reference never arrives
      - search_fail, ref_lost and lol set, PFD held, then a normal start when it comes
      - R5, specification
    * - reference lost after lock, back 20 us later
-     - within 1 us lock low, ref_lost and lol set, pump off, clk_out kept; relock on the kept
-       band within 130 us
+     - ref_lost within 12 divider cycles of the last reference edge, C1 at least 0.15 V above the
+       pump's lower rail, within 1 us lock low, lol set, pump off, clk_out kept, then relock on
+       the kept band within 130 us
      - R5, R8
    * - band out of reach above and below
      - search_fail, PFD held at the vmid preset

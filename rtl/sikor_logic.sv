@@ -10,7 +10,9 @@ module sikor_logic #(
   parameter int OFFSET_SETTLE = 500,          // 5 us, a stand-in for the model's figure
   parameter int RELOCK_WINDOW = 2000,
   parameter int PROBATION     = 10000,
-  parameter int WATCHDOG      = 64
+  parameter int BIAS_SETTLE   = 50,
+  parameter int WATCHDOG      = 8,
+  parameter int WATCHDOG_HELD = 64
 ) (
   input  logic        div,               // retimed divider clock
   input  logic        ph0,
@@ -76,13 +78,14 @@ module sikor_logic #(
   assign window_ok = window_count >= WIDTH'(SHORT_WINDOW - 1) && window_count <= WIDTH'(SHORT_WINDOW + 1);
 
   // WATCHDOG
-  logic ref_lost, ref_lost_seen;
+  logic ref_lost, ref_lost_seen, hold_held;
 
-  sikor_watchdog #(.LIMIT(WATCHDOG)) watchdog (
+  sikor_watchdog #(.LIMIT(WATCHDOG), .HELD_LIMIT(WATCHDOG_HELD)) watchdog (
     .ph0           (ph0),
     .rst_n         (rst_n),
     .div           (div),
     .div_rst_n     (en),
+    .pfd_held      (hold_held),
     .ref_lost      (ref_lost),
     .ref_lost_seen (ref_lost_seen)
   );
@@ -117,6 +120,7 @@ module sikor_logic #(
     .SHORT_WINDOW  (SHORT_WINDOW),
     .LONG_WINDOW   (LONG_WINDOW),
     .SEARCH_SETTLE (SEARCH_SETTLE),
+    .BIAS_SETTLE   (BIAS_SETTLE),
     .CAL_SETTLE    (CAL_SETTLE),
     .OFFSET_SETTLE (OFFSET_SETTLE),
     .RELOCK_WINDOW (RELOCK_WINDOW),
@@ -178,7 +182,7 @@ module sikor_logic #(
   // The hold drops on the falling edge of ph0. Released on a rising edge, the PFD would
   // miss that reference edge but catch the divider edge about 1.25 ns later, and start
   // with a dn pulse of most of a period. clk_out opens on the same edge in manual mode.
-  logic hold_held, output_held;
+  logic output_held;
 
   always_ff @(negedge ph0 or negedge rst_n) begin
     if (!rst_n) begin

@@ -6,6 +6,7 @@ module sikor_seq #(
   parameter int         SHORT_WINDOW  = 512,
   parameter int         LONG_WINDOW   = 8192,
   parameter int         SEARCH_SETTLE = 10,      // 100 ns before each search count
+  parameter int         BIAS_SETTLE   = 50,      // the bias cell needs up to 380 ns from enable
   parameter int         CAL_SETTLE    = 200,     // preset settling before each calibration count
   parameter int         OFFSET_SETTLE = 500,     // 5 us after off_en, a stand-in for the model's figure
   parameter int         RELOCK_WINDOW = 2000,    // 20 us for lock to return
@@ -69,7 +70,7 @@ module sikor_seq #(
   localparam logic [2:0] PRESET_LO  = 3'b001;
   localparam logic [2:0] PRESET_MID = 3'b010;
   localparam logic [2:0] PRESET_HI  = 3'b100;
-  localparam int         TIMER_WIDTH = $clog2(PROBATION + RELOCK_WINDOW + OFFSET_SETTLE + CAL_SETTLE + 1);
+  localparam int         TIMER_WIDTH = $clog2(PROBATION + RELOCK_WINDOW + OFFSET_SETTLE + CAL_SETTLE + BIAS_SETTLE + 1);
 
   typedef enum logic [4:0] {
     START, SEARCH_WAIT, SEARCH_COUNT, SEARCH_FAILED,
@@ -242,6 +243,8 @@ module sikor_seq #(
         if (step == MANUAL) begin
           lock <= 1'b0;
           begin_detect(1'b1);
+        end else if (step == START) begin
+          search_fail <= 1'b1;                  // the bias wait runs on
         end else if (step == MANUAL_HOLD) begin
           // the hold simply runs on
         end else if (!codes_valid) begin
@@ -261,7 +264,9 @@ module sikor_seq #(
 
       // STANDBY ENTRY
       // Lock and clk_out drop first, then the loop is frozen and the oscillator stops.
-      end else if (stby_sync[1] && !standby_step) begin
+      // A request during the bias wait is taken when the wait ends, so the search at
+      // the exit also comes after it.
+      end else if (stby_sync[1] && !standby_step && step != START) begin
         lock           <= 1'b0;
         output_request <= 1'b0;
         timer          <= '0;
@@ -271,11 +276,12 @@ module sikor_seq #(
         case (step)
 
           // ENABLE
+          // The bias cell is switched by en alone, so only this first search waits for it.
           START: begin
             if (manual) begin
               preset <= '0;
               step   <= MANUAL_HOLD;
-            end else begin
+            end else if (timer >= TIMER_WIDTH'(BIAS_SETTLE - 1)) begin
               timer <= '0;
               step  <= SEARCH_WAIT;
             end

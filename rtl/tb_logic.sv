@@ -27,6 +27,8 @@ module tb_logic;
   localparam real GAIN_NOMINAL = 100.0e6;                     // Hz/V at vmid
   localparam real TRIM_TARGET = 400.0e-6 * 100.0e6 / 24.3;    // Icp x gain / N of code 8
   localparam int  SHORT_WINDOW = 512;
+  localparam real BIAS_WAIT_PS = 500_000.0;   // bias cell settled by 380 ns after en
+  localparam int  WATCHDOG = 8;
 
   // SIGNALS
   logic        ph0 = 1'b0, ph90 = 1'b0, ph180 = 1'b0, ph270 = 1'b0;
@@ -371,6 +373,28 @@ module tb_logic;
   end
   always @(posedge lol) lol_rises++;
 
+  // Lowest filter voltages while watched, read after the update at each divider edge.
+  bit  droop_watch = 1'b0;
+  real lowest_v1 = 0.0, lowest_vctrl = 0.0;
+
+  always @(posedge div) begin
+    #2;
+    if (droop_watch) begin
+      if (v1 < lowest_v1) lowest_v1 = v1;
+      if (vctrl < lowest_vctrl) lowest_vctrl = vctrl;
+    end
+  end
+
+  // First ph0 edge on which the counter opens a window after en rises.
+  real enable_ps = 0.0, window_ps = -1.0;
+
+  always @(posedge en) begin
+    enable_ps = $realtime;
+    window_ps = -1.0;
+  end
+
+  always @(posedge ph0) if (en && dut.count_start && window_ps < 0.0) window_ps = $realtime;
+
   task automatic clear_records();
     violations = 0;
     violation = "";
@@ -438,6 +462,9 @@ module tb_logic;
 
   always @(posedge div) edge_total++;
   always @(posedge ph0) last_ph0_ps = $realtime;
+
+  int edges_at_ph0 = 0;
+  always @(posedge ph0) edges_at_ph0 = edge_total;
   always @(posedge div) begin
     if (reference_on && $realtime - last_ph0_ps < 5000.0) begin
       delay_sum += $realtime - last_ph0_ps;
@@ -636,8 +663,9 @@ module tb_logic;
   endtask
 
   task automatic case_reference_lost();
-    bit calibrated, reached;
-    int kept;
+    bit  calibrated, reached;
+    int  kept, cycles;
+    real locked_v;
     begin_case("reference lost after lock", 1365, 1'b0);
     band_table(2.2385e9, 2.6784e9);
     place(7, 0.3);
@@ -650,11 +678,23 @@ module tb_logic;
     hold_lock(1000);
     kept = band;
     clear_records();
+    advance();
+    locked_v = v1;
+    lowest_v1 = v1;
+    lowest_vctrl = vctrl;
+    droop_watch = 1'b1;
     reference_on = 1'b0;
+    `BOUNDED_WAIT(ref_lost === 1'b1, 1.0, reached)
+    cycles = edge_total - edges_at_ph0;
     #1_000_000;
+    droop_watch = 1'b0;
     check(!lock && ref_lost && lol && hold_pfd && !off_en, "lost reference: lock low, ref_lost and lol set, pump off");
     check(!search_fail && out_en, "no search_fail after a lock, clk_out kept");
-    $display("  vctrl %0.3f V when the reference has been gone 1 us", vctrl);
+    check(reached && cycles <= WATCHDOG + 4,
+          $sformatf("ref_lost within %0d divider cycles of the last reference edge, took %0d", WATCHDOG + 4, cycles));
+    check(lowest_v1 > RAIL_LOW + 0.15, $sformatf("C1 stays clear of the pump's lower rail, fell to %0.3f V", lowest_v1));
+    $display("  %0d divider cycles to ref_lost, C1 fell from %0.3f to %0.3f V, vctrl lowest %0.3f V, %0.3f V at 1 us",
+             cycles, locked_v, lowest_v1, lowest_vctrl, vctrl);
     #19_000_000;
     reference_on = 1'b1;
     #2_000_000;
@@ -927,6 +967,22 @@ module tb_logic;
     end_case();
   endtask
 
+  // The first search count must wait for the bias cell after enable.
+  task automatic case_bias_wait();
+    bit reached;
+    window_ps = -1.0;
+    begin_case("bias wait at enable", 1365, 1'b0);
+    band_table(2.2385e9, 2.6784e9);
+    place(7, 0.5);
+    `BOUNDED_WAIT(window_ps >= 0.0, 2.0, reached)
+    check(reached && window_ps - enable_ps >= BIAS_WAIT_PS,
+          $sformatf("first search window %0.0f ns after en, %0.0f ns needed", (window_ps - enable_ps) / 1.0e3,
+                    BIAS_WAIT_PS / 1.0e3));
+    check(state == 1 && preset_mid && hold_pfd, "search at the vmid preset with the PFD held");
+    $display("  first search window opens %0.0f ns after en", (window_ps - enable_ps) / 1.0e3);
+    end_case();
+  endtask
+
   // The whole sequence takes about 8 ms and every wait is bounded, so this limit only
   // stops a bench that is broken itself.
   initial begin
@@ -951,7 +1007,7 @@ module tb_logic;
     for (int s = 0; s < 8; s++) reset_seen[s] = 1'b0;
 
     if (!$value$plusargs("first=%d", first_case)) first_case = 1;
-    if (!$value$plusargs("last=%d", last_case)) last_case = 25;
+    if (!$value$plusargs("last=%d", last_case)) last_case = 26;
 
     // target on a band and between bands, random gain and start phase
     if (selected(1)) case_band("on a band, tt PFD",          1365, 7, 0.0,  uniform(0.7, 1.3), 5);
@@ -971,7 +1027,8 @@ module tb_logic;
     if (selected(7)) case_curved("curved tuning, crossing -0.12 V", 8, 0.48, -0.9, -2.0);
     if (selected(25)) case_curved("S-shaped tuning, crossing +0.10 V", 8, 0.70, 0.0, -3.33);
 
-    // missing and lost reference
+    // bias wait, missing and lost reference
+    if (selected(26)) case_bias_wait();
     if (selected(8)) case_no_reference();
     if (selected(9)) case_reference_lost();
 
@@ -1008,7 +1065,7 @@ module tb_logic;
       end_case();
     end
 
-    if (first_case == 1 && last_case == 25) begin
+    if (first_case == 1 && last_case == 26) begin
       case_name = "reset coverage";
       case_failed = 0;
       for (int s = 0; s < 8; s++) check(reset_seen[s], $sformatf("a reset was taken in state %0d", s));

@@ -371,3 +371,24 @@ def test_replay_sources_are_b_sources_on_the_shared_grid():
     assert [line.split()[0] for line in sources] == ["VSUB", "VDD", "BCKP_setup", "BCKN_setup", "BDP0", "BDN0"]
     times = [float(word) for word in sources[2].split("pwl(time, ")[1].rstrip(")").split(",")[0::2]]
     assert np.diff(times) == pytest.approx(period / divider.REPLAY_STEPS * divider.REPLAY_GRID)
+
+
+def _fake_run(errors, runts=0, window=2.5e-9):
+    def run(header, netlist, vdd, vcc, frequency, write_delay, folder, temperature, counts_only=False):
+        assert counts_only and write_delay == divider.P_LIMIT
+        return {"errors": np.array(errors), "runts": {"div": np.zeros(runts)}, "window": np.array([window, 3e-9])}
+    return run
+
+
+def test_counts_at_passes_clean_counts(monkeypatch, capsys):
+    monkeypatch.setattr(divider, "one_frequency", _fake_run([0, 0, 0]))
+    divider.counts_at("h", "n", 1.2, 1.5, "f", None, [2.8e9])
+    printed = capsys.readouterr().out
+    assert "count_error_2800 = 0" in printed and "runts_2800 = 0" in printed
+
+
+def test_counts_at_fails_on_a_miscount_a_runt_or_a_late_latch(monkeypatch):
+    for run in (_fake_run([0, -1, 0]), _fake_run([0, 0, 0], runts=1), _fake_run([0, 0, 0], window=1.5e-9)):
+        monkeypatch.setattr(divider, "one_frequency", run)
+        with pytest.raises(SystemExit):
+            divider.counts_at("h", "n", 1.2, 1.5, "f", None, [2.8e9, 2.9e9])

@@ -100,9 +100,9 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
 
 The settling run's length follows the model's lock time at the corner, plus the 1 us channel
 window and 1 us, because a run at tt locked at 2.49 us against the model's 1.97 us (worked out afterwards from that run's waveforms, the note Loop bench failures). It costs about 9
-minutes a simulated microsecond after the release, about 36 minutes a corner to lock. signoff
-runs the benches one or two at a time, and CI's 120 minutes on two cores cannot hold that on top
-of the rest, so in CI the settling run stops after 0.3 us at every corner. There it serves
+minutes a simulated microsecond after the release, about 36 minutes a corner to lock. The rest of
+CI's sign-off already takes more than the 150 core-minutes that a two-core CI machine can hold
+in its 120 minutes (Run time), so in CI the settling run stops after 0.3 us at every corner. There it serves
 lock_count, lock_correction and model_match, while lock_typ, lock and channel stay on the pending
 list. `make loop-lock` runs the settling run to lock at the three corners outside CI (Loop to
 lock, below).
@@ -137,6 +137,7 @@ failure is on the pending list (`signoff/pending`). Python packages are listed i
 | loop at the three corners to lock, outside CI | `make loop-lock` |
 | whole transistor loop settling at tt, outside CI | `make loop-whole` |
 | block benches at the crossing corners, outside CI | `make crossings` |
+| divider counts at the top of each corner's tuning, outside CI | `make divider-range` |
 | full sign-off, as CI | `bash .ci/run` |
 | rewrite the leaf schematics from their scripts | `make schematics` |
 
@@ -162,6 +163,21 @@ tree; the model's lock time sets each run's length.
 | power_mw | 21.17 | 21.13 | 22.77 |
 | band, after the search | 8 | 12 (11 at vmid, repeated for the whole deck's 16 MHz offset) | 3 |
 | wall time (min) | 45.9 | 54.4 | 52.7 |
+
+## Divider across the tuning
+
+During the band search and the calibration presets the oscillator can run at any band, up to
+band 15 at the 0.9 V end of the control window (2.712 GHz at tt, 2.588 GHz at ss_hot and 2.848 GHz
+at ff_cold in the vco bench). `make divider-range` runs the divider bench's ratio sequence (21 to
+29) there and about 2 % above, with P written at the latest time that the divider allows, and
+fails on a miscount, a runt or a P latch that closes too early. Hand runs of the same commands on
+the working tree of the commit that added the target (schematic, the bench's hand-run corners):
+
+| Corner | Oscillator (GHz) | Count errors | Runts | First P latch after DIV (ns) |
+|---|---|---|---|---|
+| tt | 2.72, 2.80 | 0, 0 | 0, 0 | 3.040, 2.965 |
+| ss_hot | 2.60, 2.65 | 0, 0 | 0, 0 | 3.384, 3.332 |
+| ff_cold | 2.85, 2.90 | 0, 0 | 0, 0 | 2.778, 2.735 |
 
 ## Plots
 

@@ -89,7 +89,7 @@ The first full settling run at tt (3.5 us from the first compared edge, lossless
 After the release the settling deck runs at 0.69 s of CPU time a simulated ns at tt (0.57 with the stand-in above; hand runs of 300 and 200 ns of the settling deck, `time` and ngspice's counts, schematic), three to four times more than its first 90 ns, because every comparison period carries about 30 transistor edges (reference receiver, quadrature phases, gate, PFD, pump). The whole deck runs at about 3 s a ns. The model puts the lock of a 1 ns step at about 2 us, set by the tail of the R1 C1 doublet that the peaking limit needs, so lock and the 1 us channel window need about 3.4 us, about 32 core-minutes a corner, and the two whole-deck runs 14 more.
 
 - Cause: the settling run's cost is in the transistor core's edges, not in anything that the bench can drop. Tolerances were tried on a 200 ns stretch (hand runs of the same deck, edges compared afterwards from their raw files): xtrtol 15 and reltol 2e-3 saved 20 to 25 %, but moved divider edges by 14 to 30 ps and vctrl by up to 0.7 mV, as much as the effects that the run measures.
-- Fix: the settling run's length follows the model's lock time at the corner (lock, the 1 us channel window and 1 us), and `make loop-lock` runs it that long at every corner outside CI. signoff runs the benches one or two at a time, so CI's 120 minutes on two cores hold the benches, the 20 pump samples, the faults and the loop's two runs at three corners, but not 36 more minutes a corner for lock. In CI the settling run stops after 0.3 us, which serves lock_count, lock_correction and model_match but not lock_typ, lock and channel.
+- Fix: the settling run's length follows the model's lock time at the corner (lock, the 1 us channel window and 1 us), and `make loop-lock` runs it that long at every corner outside CI. CI's 120 minutes on two cores hold the benches, the 20 pump samples, the faults and the loop's two runs at three corners, but not 36 more core-minutes a corner for lock. In CI the settling run stops after 0.3 us, which serves lock_count, lock_correction and model_match but not lock_typ, lock and channel.
 
 ## Settling run locked later than the model
 
