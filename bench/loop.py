@@ -1,6 +1,7 @@
 """Loop bench: the settling run around the transistor core, ten periods of the whole transistor loop, and the model."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import shutil
@@ -594,12 +595,8 @@ def main():
         whole_settle(environment, band, vctrl, delay, held, operating)
         return
 
-    # TEN PERIODS ON TRANSISTORS
-    vectors = transistor_run(environment, band, vctrl, delay, held)
-    transistor = transistor_figures(vectors, environment, operating)
-    print(f"transistor run {(clock.time() - started) / 60:.1f} min after start", file=sys.stderr)
-
-    # SETTLING RUN
+    # TEN PERIODS ON TRANSISTORS AND THE SETTLING RUN
+    # The two runs share only the held pass, so they run side by side.
     full = os.environ.get("SIKOR_LOOP_FULL") == "1"
     settle_for = settling_length(inputs) if full else SETTLE_SHORT
     print(f"settling run {settle_for * 1e6:.2f} us" + ("" if full else ", so lock and channel are not measured"),
@@ -607,8 +604,13 @@ def main():
     port = port_geometry(environment, environment["folder"] / "port", inputs.port_r_ohm, inputs.port_c_f)
     standin = standin_parameters(inputs.tuning_v, inputs.tuning_hz, inputs.vctrl_v, port,
                                  held["divider_delay"], 0.0)
-    vectors, standin = settling_run(environment, standin, band, inputs.vctrl_v, delay, held["first"],
-                                    operating, edges_before, "settle", settle_for)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_job = pool.submit(transistor_run, environment, band, vctrl, delay, held)
+        settle_job = pool.submit(settling_run, environment, standin, band, inputs.vctrl_v, delay, held["first"],
+                                 operating, edges_before, "settle", settle_for)
+        transistor = transistor_figures(transistor_job.result(), environment, operating)
+        print(f"transistor run {(clock.time() - started) / 60:.1f} min after start", file=sys.stderr)
+        vectors, standin = settle_job.result()
     settled = settling_figures(vectors, environment, operating)
     record = settled["record"]
     settle_change = vctrl_change(vectors, "vctrl", record["edges"])

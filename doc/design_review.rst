@@ -88,9 +88,12 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - A watchdog that samples ph0 with the divider clock sees a constant level in lock and would set
        search_fail.
      - moderate
-     - The watchdog samples a ph0-domain toggle flop through a two-flop synchronizer.
+     - The watchdog samples a ph0-domain toggle flop through a two-flop synchronizer. The toggle
+       changes on every second ph0 edge, because a level of one ph0 period is shorter than the
+       slowest divider cycle and a modulated divider near 100 MHz could miss it for many cycles.
      - Logic bench: 1000 locked periods with search_fail and ref_lost low.
-     - covered (logic bench: 1000 locked periods; the planted watchdog fault is caught)
+     - covered (logic bench: 1000 locked periods, the reference lost after lock with ref_lost
+       within 12 divider cycles; the planted watchdog fault is caught)
    * - R9
      - After a 40 MHz channel change in standby the railed loop regains lock every 2.5 us, so no
        relock fails and no search starts.
