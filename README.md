@@ -30,17 +30,13 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) at the corner named. Block, spur,
-model and logic rows come from one `signoff sim signoff/sikor.toml coil vco divider pump outbuf
-spur model logic -j 4` of commit 1776cc3, which runs each row at its own corners and the 20 pump
-samples. The pump rows come from `signoff sim signoff/sikor.toml pump` at each corner and with
-`--samples 20` at tt, with PH0 and GATE replayed in place of refdiv2 (the note Pump bench cost),
-on the working tree of the commit that made that change. The loop rows, except lock and channel,
-come from `signoff sim signoff/sikor.toml loop --corner tt,ss_hot,ff_cold -j 3` as CI runs it,
-on the working tree of the commit that moved the whole deck to the trapezoidal rule; lock and
-channel come from the hand runs in Loop to lock. A whole `bash .ci/run` was started on a fresh clone but not
-finished in this session (Run time). Limits are the specification's; the model's figures are
-estimates from measured block figures, as the note Phase-domain model says.
+Every figure is from the schematic (no block is drawn yet) at the corner named, and every one
+except lock_typ, lock and channel was printed by the whole `bash .ci/run` of commit eb9525a (Run
+time), which runs each row at its own corners and the 20 pump samples, and which gave the same
+figures as the earlier whole run of commit 1705cc1. lock_typ, lock and channel come from the hand
+runs in Loop to lock, because CI stops the settling run before lock. Limits are the
+specification's; the model's figures are estimates from measured block figures, as the note
+Phase-domain model says.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure, netlist |
 |---|---|---|---|---|---|
@@ -56,15 +52,16 @@ estimates from measured block figures, as the note Phase-domain model says.
 | pump_slope_pvt (%) | at most 10 | 1.861 | 1.230 | 1.503 | pump bench, schematic |
 | jitter (ps), estimate | at most 2.0 | 1.731 | 1.469 | 1.745 | model |
 | bandwidth (MHz) | 1.5 to 2.5 | 1.634 | 2.336 | 1.566 | model |
+| bandwidth_typ (MHz), project row for the filter fault | 1.5 to 2.5 | 1.634 | | | model |
 | peaking (dB) | at most 2.0 | 1.624 | 1.423 | 1.835 | model |
 | temp_ramp (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
 | relock (us) | at most 8 | 6.74 | 7.29 | 5.15 | model |
 | frac_spur (dBc), stretch | at most -45 | -60.44 | -64.82 | -62.34 | model |
 | lock_typ (us) | at most 5 | not measured in CI (pending); 2.160 in a 3.97 us run outside CI | | | loop bench, settling run |
-| lock (us) | at most 5 | as lock_typ | not measured in CI; no lock time in a 4.35 us run outside CI | not measured in CI; 1.740 outside CI | loop bench, settling run |
+| lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.740 outside CI | loop bench, settling run |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run |
 | lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | loop bench, transistor and settling runs |
-| channel (ppm) | at most 10 | not measured in CI; 1.333 outside CI | not measured | not measured in CI; 4.331 outside CI | loop bench, settling run |
+| channel (ppm) | at most 10 | not measured in CI; 1.333 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 4.331 outside CI | loop bench, settling run |
 | model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | loop bench against the model, 0.3 us settling run |
 | power (mW) | at most 50 | 21.17 | | | loop bench, transistor run |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
@@ -97,6 +94,8 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
   and a behavioural oscillator and divider (`bench/standin.sp`) fitted at the corner to the
   tuning and the divider delay, with the control port drawn as a kit rppd and cap_cmim. It starts
   from the same preset error, aligned within 5 ps by short passes.
+
+The two runs share only the held pass, so they run side by side after it.
 
 The settling run's length follows the model's lock time at the corner, plus the 1 us channel
 window and 1 us, because a run at tt locked at 2.49 us against the model's 1.97 us (worked out afterwards from that run's waveforms, the note Loop bench failures). It costs about 9
@@ -152,17 +151,17 @@ tree; the model's lock time sets each run's length.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| run | commit 1776cc3, `SIKOR_LOOP_FULL=1 signoff sim ... --corner tt` | commit c7fc673, `SIKOR_LOOP_FULL=1` | working tree between ce4ee56 and c7fc673 (rshunt 1e10, 0.4 us margin) |
-| model_lock_us (model) | 1.970 | 2.350 | 1.710 |
-| settling run (us) | 3.97 | 4.35 | 3.11 |
-| lock_us | 2.160 | none: the bench printed that the error settled 0.66 us before the end, so about 3.7 us (4.35 less 0.66, worked out afterwards) | 1.740 |
-| freq_error_ppm | 1.333 | none | 4.331 |
-| step_error_pct | 3.95 | 4.86 | 2.06 |
+| run | commit 1776cc3, `SIKOR_LOOP_FULL=1 signoff sim ... --corner tt` | working tree between 1705cc1 and 7a28a90 (whole deck by the trapezoidal rule, 2 us margin), `SIKOR_LOOP_FULL=1 signoff sim ... --corner ss_hot` | working tree between ce4ee56 and c7fc673 (rshunt 1e10, 0.4 us margin) |
+| model_lock_us (model) | 1.970 | 2.680 | 1.710 |
+| settling run (us) | 3.97 | 5.68 | 3.11 |
+| lock_us | 2.160 | 2.710 | 1.740 |
+| freq_error_ppm | 1.333 | 1.196 | 4.331 |
+| step_error_pct | 3.95 | 2.53 | 2.06 |
 | count_errors | 0 | 0 | 0 |
-| correction_ratio | 0.926 | 0.955 | 0.833 |
-| power_mw | 21.17 | 21.13 | 22.77 |
-| band, after the search | 8 | 12 (11 at vmid, repeated for the whole deck's 16 MHz offset) | 3 |
-| wall time (min) | 45.9 | 54.4 | 52.7 |
+| correction_ratio | 0.926 | 0.999 | 0.833 |
+| power_mw | 21.17 | 21.10 | 22.77 |
+| band, after the search | 8 | 11 | 3 |
+| wall time (min) | 45.9 | 61.9 | 52.7 |
 
 ## Divider across the tuning
 
@@ -192,36 +191,48 @@ bench from a run folder, and each names its run in its title.
 
 ## Run time
 
-signoff runs its benches one or two at a time, so CI's time is about the sum of every run. The
-table gives each bench's CPU time a run at tt (`time` of `signoff sim` on this machine, shared
-with other runs) and the number of runs in CI.
+CI runs `signoff run -j N` with N the machine's cores, and signoff runs that many benches at a
+time, each ngspice run on one thread (the vco, divider, model and loop benches start two runs at
+a time of their own). Until commit 1705cc1 `.ci/run` took N from `nproc` after it had set
+OMP_NUM_THREADS=1, which nproc follows, so CI ran every bench on one core and timed out (the note
+CI failures).
 
-| Bench | CPU a run at tt (min) | Runs in CI | CI total (core-min) |
-|---|---|---|---|
-| coil | 0.02 | 1 | 0.02 |
-| vco (two ngspice runs at a time) | 4.8 | 3 | 14 |
-| divider (two at a time) | 2.7 | 5: three corners, tt at -40 and 125 C | 14 |
-| pump | 1.6 | 23: three corners and 20 samples | 37 |
-| outbuf | 0.06 | 3 | 0.2 |
-| spur | 2.1 | 3 | 6 |
-| model (two at a time) | 4.3 | 3 | 13 |
-| logic | 1.6 | 1 | 1.6 |
-| loop, as in CI | 22 at tt; about 30 at ss_hot, where the search runs twice | 3 | about 74 |
-| faults: pump, model, logic | 1.6, 4.3, 1.6 | 3, 3, 1 | 19 |
+Whole `bash .ci/run` runs on fresh clones with an empty HOME, held to two cores with `taskset`
+on this machine, which other runs shared, both ended SIGNOFF OPEN:
 
-The block benches with their samples took 98 core-minutes in the `signoff sim` run of the
-Results (22 minutes on four cores), and the loop at tt 22 core-minutes. In all, CI's sign-off
-costs about 190 core-minutes, over the 150 that a two-core CI machine allows (ci-time on the
-pending list). The settling run to lock would add about 36 a corner. A whole `bash .ci/run` of commit
-d769ebf on a fresh clone built, passed its tests (457) and was stopped in its pump samples after
-vco, divider and spur at three corners, because signoff ran its benches one after the other on
-this machine beside the runs outside CI and would not have finished in this session.
+| Commit | Wall time (min) | CPU time (min) | spec check (min) | faults (min) |
+|---|---|---|---|---|
+| 1705cc1 | 105 | 185 | 92 | 11 |
+| eb9525a | 94 | 173 | 87 | 6 |
 
-Outside CI, the runs in Loop to lock took 52 to 54 minutes of wall time a corner, the crossing
-corners 37 core-minutes (`make crossings`, note Crossing corners), and the whole transistor loop at tt
-(`make loop-whole`, a 3.5 us run of the whole transistor deck) had used 3 hours 20 minutes of CPU
-on one core without finishing when this session ended, so it gives no lock time yet. At about
-3 s a simulated ns it needs about 3 hours for the settling alone.
+The rest of the wall time is the install, build and tests, about 2 minutes. Each bench's wall
+time a run in the run of eb9525a, with two benches running at once:
+
+| Bench | Wall time a run (min) | Runs in CI |
+|---|---|---|
+| coil | 0.01 | 1 |
+| vco | 6.6 | 3 |
+| divider | 3.2 | 5: three corners, tt at -40 and 125 C |
+| pump | 1.5 | 23: three corners and 20 samples |
+| outbuf | 0.05 | 3 |
+| spur | 2.5 | 3 |
+| model | 4.3 | 3 |
+| logic | 1.9 | 1 |
+| loop, as in CI | 21.9 | 3 |
+| faults: pump, model, logic | serial runs of those benches | 3, 1, 1 |
+
+The three loop runs come last in the spec check, so the last of them runs largely alone. Commit
+eb9525a runs the loop bench's transistor run and settling run side by side, and judges the filter
+fault at tt alone (bandwidth_typ). The CPU time is still above the 150 core-minutes that a
+two-core CI machine allows in its 120 minutes, and the settling run to lock would add 36 to 50
+core-minutes a corner, so it stays outside CI (ci-time on the pending list).
+
+Outside CI, the runs in Loop to lock took 46 to 62 minutes of wall time a corner, the crossing
+corners 37 core-minutes (`make crossings`, note Crossing corners), and `make divider-range` about
+8 core-minutes. The whole transistor loop at tt (`make loop-whole`, a 3.5 us run of the whole
+transistor deck) had used 3 hours 20 minutes of CPU on one core without finishing when it was
+stopped, so it gives no lock time. At about 3 s a simulated ns it needs about 3 hours for the
+settling alone.
 
 ## Repository
 
