@@ -57,11 +57,11 @@ Phase-domain model says.
 | temp_ramp (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
 | relock (us) | at most 8 | 6.74 | 7.29 | 5.15 | model |
 | frac_spur (dBc), stretch | at most -45 | -60.44 | -64.82 | -62.34 | model |
-| lock_typ (us) | at most 5 | not measured in CI (pending); 2.160 in a 3.97 us run outside CI | | | loop bench, settling run |
-| lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.740 outside CI | loop bench, settling run |
+| lock_typ (us) | at most 5 | not measured in CI (pending); 3.180 in a 4.97 us run outside CI | | | loop bench, settling run |
+| lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.930 outside CI | loop bench, settling run |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run |
 | lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | loop bench, transistor and settling runs |
-| channel (ppm) | at most 10 | not measured in CI; 1.333 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 4.331 outside CI | loop bench, settling run |
+| channel (ppm) | at most 10 | not measured in CI; 0.220 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 0.969 outside CI | loop bench, settling run |
 | model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | loop bench against the model, 0.3 us settling run |
 | power (mW) | at most 50 | 21.17 | | | loop bench, transistor run |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
@@ -98,10 +98,11 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
 The two runs share only the held pass, so they run side by side after it.
 
 The settling run's length follows the model's lock time at the corner, plus the 1 us channel
-window and 1 us, because a run at tt locked at 2.49 us against the model's 1.97 us (worked out afterwards from that run's waveforms, the note Loop bench failures). It costs about 9
-minutes a simulated microsecond after the release, about 36 minutes a corner to lock. The rest of
-CI's sign-off already takes more than the 150 core-minutes that a two-core CI machine can hold
-in its 120 minutes (Run time), so in CI the settling run stops after 0.3 us at every corner. There it serves
+window and 2 us, because earlier runs locked up to about 1.3 us after the model's lock (the note
+Loop bench failures). It costs about 9 core-minutes a simulated microsecond after the release,
+36 to 50 a corner to lock. The rest of CI's sign-off already takes more than the 150
+core-minutes that a two-core CI machine can hold in its 120 minutes (Run time), so in CI the
+settling run stops after 0.3 us at every corner. There it serves
 lock_count, lock_correction and model_match, while lock_typ, lock and channel stay on the pending
 list. `make loop-lock` runs the settling run to lock at the three corners outside CI (Loop to
 lock, below).
@@ -146,22 +147,29 @@ The levels above them (`spice/divider.sp`, `spice/sikor.sp`) are hand-written SP
 ## Loop to lock
 
 `make loop-lock` runs the loop bench with the settling run to lock at tt, ss_hot and ff_cold,
-outside CI. These are hand runs of the schematic on this machine, each with its commit or working
-tree; the model's lock time sets each run's length.
+outside CI. These are hand runs of the schematic on this machine, with the code of commit eb9525a
+at tt and ff_cold and of the working tree between commits 1705cc1 and 7a28a90 at ss_hot (the
+same settling run, before the two runs went side by side), each started as
+`SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner CORNER -j 1`. The model's lock
+time sets each run's length.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| run | commit 1776cc3, `SIKOR_LOOP_FULL=1 signoff sim ... --corner tt` | working tree between 1705cc1 and 7a28a90 (whole deck by the trapezoidal rule, 2 us margin), `SIKOR_LOOP_FULL=1 signoff sim ... --corner ss_hot` | working tree between ce4ee56 and c7fc673 (rshunt 1e10, 0.4 us margin) |
 | model_lock_us (model) | 1.970 | 2.680 | 1.710 |
-| settling run (us) | 3.97 | 5.68 | 3.11 |
-| lock_us | 2.160 | 2.710 | 1.740 |
-| freq_error_ppm | 1.333 | 1.196 | 4.331 |
-| step_error_pct | 3.95 | 2.53 | 2.06 |
+| settling run (us) | 4.97 | 5.68 | 4.71 |
+| lock_us | 3.180 | 2.710 | 1.930 |
+| freq_error_ppm | 0.220 | 1.196 | 0.969 |
+| step_error_pct | 4.12 | 2.53 | 2.24 |
 | count_errors | 0 | 0 | 0 |
-| correction_ratio | 0.926 | 0.999 | 0.833 |
-| power_mw | 21.17 | 21.10 | 22.77 |
+| correction_ratio | 0.986 | 0.999 | 1.007 |
+| power_mw | 21.17 | 21.10 | 22.79 |
 | band, after the search | 8 | 11 | 3 |
-| wall time (min) | 45.9 | 61.9 | 52.7 |
+| wall time (min) | 44.8 | 61.9 | 45.2 |
+
+At tt the error comes within 10 ps of its final mean near 2 us, as in the run of commit 1776cc3
+that read 2.160 us, but leaves that band again briefly up to 3.17 us, so this run reads 3.180 us
+(the band crossings worked out afterwards from this run's settle/loop.raw with
+`bench.loop.phase_record` in a hand script).
 
 ## Divider across the tuning
 
@@ -227,7 +235,7 @@ fault at tt alone (bandwidth_typ). The CPU time is still above the 150 core-minu
 two-core CI machine allows in its 120 minutes, and the settling run to lock would add 36 to 50
 core-minutes a corner, so it stays outside CI (ci-time on the pending list).
 
-Outside CI, the runs in Loop to lock took 46 to 62 minutes of wall time a corner, the crossing
+Outside CI, the runs in Loop to lock took 45 to 62 minutes of wall time a corner, the crossing
 corners 37 core-minutes (`make crossings`, note Crossing corners), and `make divider-range` about
 8 core-minutes. The whole transistor loop at tt (`make loop-whole`, a 3.5 us run of the whole
 transistor deck) had used 3 hours 20 minutes of CPU on one core without finishing when it was

@@ -97,6 +97,8 @@ With the length set to the model's lock (1.97 us at tt), the channel window and 
 
 - Fix: the margin past the model's lock and the channel window is 1 us.
 
+The ss_hot run on band 12 (Channel off the band, below) then ended 0.66 us after its error last left +-10 ps, about 1.3 us after the model's lock of 2.35 us, so it too gave no lock time, and the margin became 2 us. With the whole deck by the trapezoidal rule ss_hot keeps band 11, and its run of 5.68 us locked at 2.710 us against the model's 2.680 us (`SIKOR_LOOP_FULL=1 signoff sim ... --corner ss_hot`, working tree between commits 1705cc1 and 7a28a90, schematic).
+
 ## Whole deck's operating point at ss_hot
 
 At ss_hot the held pass stopped at its operating point, both for the bias cell's state and for the transient, on the oscillator's HBTs (timestep too small at the initial point).
