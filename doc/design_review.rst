@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below came with a failing case worked by hand or in NumPy, and the plan was changed
+Each finding below came with a failing case worked step by step or in NumPy, and the plan was changed
 to remove it. No limit was eased. A second reading of the plan later added the findings S1 to S4,
 and a review of the first cut and of the first loop run added D1 to D23.
 

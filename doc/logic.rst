@@ -320,10 +320,11 @@ The limits were chosen so that no normal operation can trip them:
   found runs of 1630 cycles with frac 2048 and 10 to 26 with frac 1365. A hand run of the
   reference-lost case with a limit of 8 and that toggle did not finish its search and calibration.
 - At enable the divider can run before the toggle starts. At a standby exit the runt cycles of the
-  stop and of the start (two each) and the stale synchronizer can add about nine idle cycles,
-  counted by hand. The short limit therefore applies only from the first toggle seen after the
-  synchronized PFD hold falls. The hold falls 32 ph0 periods after a standby exit and eight after
-  enable in manual mode, and a held PFD cannot move the filter.
+  stop and of the start (two each) and the stale synchronizer can add about nine idle cycles, an
+  estimate from the stop and start sequences that no bench simulates. The short limit therefore
+  applies only from the first toggle seen after the synchronized PFD hold falls. The hold falls
+  32 ph0 periods after a standby exit and eight after enable in manual mode, and a held PFD cannot
+  move the filter.
 
 Registers and status
 --------------------
