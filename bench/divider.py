@@ -633,8 +633,8 @@ def one_frequency(header, netlist, vdd, vcc, frequency, write_delay, folder, tem
         runts[label] = cml_runts(time[judged], differential(vectors, pair)[judged])
     for net in CMOS_NETS:
         runts[net] = cmos_runts(time[judged], vectors[net][judged], vdd)
+    latches = np.concatenate([waves.crossings(time, vectors[net], vdd / 2, "rise") for net in LATCH_NETS])
     if counts_only:
-        latches = np.concatenate([waves.crossings(time, vectors[net], vdd / 2, "rise") for net in LATCH_NETS])
         return {"errors": errors, "runts": runts, "window": first_latch(edges, latches)}
 
     # delay, latency and P window
@@ -645,7 +645,6 @@ def one_frequency(header, netlist, vdd, vcc, frequency, write_delay, folder, tem
     tank = waves.crossings(time, vectors["tp"] - vectors["tn"], 0.0, "rise")
     tank = tank[(tank > edges[0]) & (tank < clock_edges[-1])]
     buffer_delay = clock_edges[np.searchsorted(clock_edges, tank)] - tank
-    latches = np.concatenate([waves.crossings(time, vectors[net], vdd / 2, "rise") for net in LATCH_NETS])
     window = first_latch(edges, latches)
     written = write_delays(edges, np.concatenate([waves.crossings(time, wave, vdd / 2, "both") for wave in bits]))
 

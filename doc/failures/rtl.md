@@ -45,3 +45,8 @@ A hand run of the logic bench with seed 11, at a time when the bench's tuning cu
 ## Gray decoder in Icarus
 
 In the first timing runs of the logic bench, the divider-edge counter alone took about 50 us of CPU a comparison period in Icarus (1.04 s for 200 us of simulated time), more than the rest of the design. It decoded its Gray count in a loop, first inside an `always_comb` block and then in a function, and Icarus evaluates either form slowly. One continuous assignment a bit (`now[i] = ^gray_sync[WIDTH-1:i]`) took the counter to 0.23 s for the same run. The lock detector now keeps its error count in a register instead of calling `$countones` on every change, for the same reason. The whole logic bench takes 1.5 to 2 minutes on the shared machine.
+
+## Watchdog toggle could be missed, and the search started before the bias settled
+
+- Cause: the watchdog's reference toggle changed on every ph0 edge, so each level lasted 10 ns, shorter than the slowest divider cycle (13.2 ns). With a divider near 100 MHz the modulator's early and late edges could miss it for long runs (up to 1630 cycles at frac 2048 in a script outside the repository that used `model/mash.py`), and a limit of 8 cycles then tripped in a hand run of the logic bench's reference-lost case. Separately, the sequencer began the band search 100 ns after enable, while the bias cell settles in 250 to 380 ns.
+- Fix: the toggle changes on every second ph0 edge, the watchdog trips after 8 divider cycles once the PFD is released and 64 while it is held, and the sequencer waits 500 ns (BIAS_SETTLE) after enable. The logic bench checks both (doc/logic.rst, Verification).
