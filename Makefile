@@ -1,16 +1,18 @@
-# SIKOR build: schematic netlists, the modulator for d_cosim, the RTL bench
+# SIKOR build: schematic netlists, the modulator for d_cosim, the RTL bench, the pump's layout
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics cosim rtl test loop-whole loop-lock crossings divider-range clean
+.PHONY: all netlists cosim rtl test loop-whole loop-lock crossings divider-range layout layout-plot clean
 
-all: netlists cosim rtl
+all: netlists cosim rtl layout
 
 netlists: $(NETLISTS)
 
@@ -18,13 +20,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
-
-schematics:
-	$(PYTHON) xschem/generate/oscillator.py
-	$(PYTHON) xschem/generate/divider.py
-	$(PYTHON) xschem/generate/pump.py
-	$(PYTHON) xschem/generate/reference.py
-	$(PYTHON) xschem/generate/output.py
 
 -include rtl/rtl.mk
 
@@ -50,6 +45,14 @@ divider-range: netlists
 	$(PYTHON) -m bench.divider --corner tt --folder build/divider-range/tt --counts-at 2.72 2.80
 	$(PYTHON) -m bench.divider --corner ss_hot --folder build/divider-range/ss_hot --counts-at 2.60 2.65
 	$(PYTHON) -m bench.divider --corner ff_cold --folder build/divider-range/ff_cold --counts-at 2.85 2.90
+
+# The charge pump's layout, drawn by a Magic script; every run redraws it.
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp.tcl </dev/null
+	@test -s build/layout/cp.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

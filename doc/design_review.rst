@@ -181,8 +181,8 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - The leaf schematics are devices joined only by labels, written by generator scripts.
      - moderate
      - Redraw in xschem with wires, delete the generator, compare every netlist before and after.
-     - A netlist comparison of every cell.
-     - not built (comes with the drawn pump)
+     - A netlist comparison of every cell (doc/schematics.md).
+     - covered
    * - D6
      - CI installed Python packages into the system Python, which Debian refuses.
      - serious

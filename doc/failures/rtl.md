@@ -50,3 +50,44 @@ In the first timing runs of the logic bench, the divider-edge counter alone took
 
 - Cause: the watchdog's reference toggle changed on every ph0 edge, so each level lasted 10 ns, shorter than the slowest divider cycle (13.2 ns). With a divider near 100 MHz the modulator's early and late edges could miss it for long runs (up to 1630 cycles at frac 2048 in a script outside the repository that used `model/mash.py`), and a limit of 8 cycles then tripped in a hand run of the logic bench's reference-lost case. Separately, the sequencer began the band search 100 ns after enable, while the bias cell settles in 250 to 380 ns.
 - Fix: the toggle changes on every second ph0 edge, the watchdog trips after 8 divider cycles once the PFD is released and 64 while it is held, and the sequencer waits 500 ns (BIAS_SETTLE) after enable. The logic bench checks both (doc/logic.rst, Verification).
+
+## Calibration on the measured tuning curves (attempt 2 of 3)
+
+The section "Calibration on an S-shaped tuning curve" above is attempt 1. This attempt measured the schematic oscillator with its coil, buffer and loads at tt, ss_hot and ff_cold. The vco bench ran first (`signoff sim signoff/sikor.toml vco --corner ss_hot,ff_cold --out /tmp/calib_vco`, and `--corner tt` separately), and its figures matched the README. A script outside the repository then reused the bench's header, netlist and `tune` batches:
+
+- every band at the corner's own vmid from the bias cell (tt 0.600 V, ss_hot 0.570 V, ff_cold 0.630 V),
+- the logic's band search (`model/search.py`, 512-period counts at five count phases) on channels from 2.40 to 2.52 GHz in 0.1 MHz steps,
+- the bands that the search uses for the two end channels, the bands with the crossing furthest from vmid on either side, and the loop bench's band, each at 13 control voltages from 0.30 to 0.90 V in 0.05 V steps and at vlo and vhi. These were bands 6 to 11 at tt, 10, 11 and 14 at ss_hot, and 2, 3 and 6 at ff_cold.
+
+The true gain is the slope of a cubic spline through those points. A spline through every second point moves the slope by at most 1.8 % at tt and 5.6 % at ff_cold where the crossings lie, so the 0.05 V grid leaves about 1 %. The read gain is G from the counts at vlo, vmid and vhi, taken as the logic takes them (whole counts at count phases 0, 0.5 and 0.999), and the codes come from `trim_for_counts`, which matches `sikor_trim.sv`. The bandwidth is the model's loop (`loop_at` in `model/top.py`) at the corner's temperature, with the filter and pump current from a model bench run at that corner (it gave the README's figures again), the current scaled to the code, and the measured gain and channel ratio.
+
+The curve is S-shaped at every corner, not only at ss_hot. On the loop bench's band the gain peaks between 0.50 and 0.60 V (111 MHz/V at tt, 101 at ss_hot, 111 at ff_cold) and falls to 54, 34 and 69 MHz/V at 0.90 V and to 33, 56 and 21 MHz/V at 0.30 V. Between 2.40 and 2.52 GHz the band step is 24 to 36 MHz, and the fifth search count resolves 4.8 MHz, so the search puts crossings up to 0.17 V below and 0.20 V above vmid at tt, 0.19 V below and 0.25 V above at ss_hot, and 0.13 V below and 0.18 V above at ff_cold.
+
+| Corner | Channel (GHz) | Band | Crossing from vmid (V) | True gain (MHz/V) | Parabola (MHz/V) | Misread (%) | Code from true gain | Code picked | Bandwidth (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4000, end | 6 | +0.140 | 86.1 | 91.1 | +5.9 | 11 | 9, 10 | 1.70 to 1.78 |
+| tt | 2.4551 | 9 | -0.173 | 96.4 | 117.9 | +22.3 | 9 | 5 | 1.51 |
+| tt | 2.4323 | 7 | +0.202 | 76.9 | 90.5 | +17.6 | 14 | 9 to 11 | 1.50 to 1.64 |
+| tt | 2.5200, end | 11 | -0.138 | 115.0 | 123.3 | +7.2 | 6 | 5 | 1.75 |
+| tt | 2.4333, loop bench | 8 | -0.110 | 109.3 | 111.0 | +1.6 | 6 | 6 | 1.82 |
+| ss_hot | 2.4000, end | 10 | +0.088 | 86.1 | 85.9 | -0.2 | 11 | 12 | 1.88 |
+| ss_hot | 2.4034 | 11 | -0.191 | 86.8 | 108.6 | +25.1 | 11 | 7, 8 | 1.51 to 1.59 |
+| ss_hot | 2.4421 | 11 | +0.247 | 57.2 | 77.7 | +35.9 | 15 | 14, 15 | 1.34 to 1.39 |
+| ss_hot | 2.5200, end | 14 | -0.045 | 109.3 | 107.3 | -1.8 | 7 | 8, 9 | 1.89 to 1.98 |
+| ss_hot | 2.4333, loop bench | 11 | +0.123 | 82.7 | 85.7 | +3.6 | 12 | 12, 13 | 1.79 to 1.86 |
+| ff_cold | 2.4000, end | 2 | -0.055 | 108.6 | 104.1 | -4.1 | 6 | 6 | 1.86 |
+| ff_cold | 2.4154 | 3 | -0.133 | 101.1 | 108.8 | +7.6 | 8 | 5, 6 | 1.62 to 1.72 |
+| ff_cold | 2.4480 | 3 | +0.178 | 88.5 | 100.2 | +13.2 | 11 | 7 | 1.57 |
+| ff_cold | 2.5200, end | 6 | +0.075 | 113.2 | 111.8 | -1.3 | 6 | 5, 6 | 1.74 to 1.84 |
+| ff_cold | 2.4333, loop bench | 3 | +0.031 | 108.1 | 104.1 | -3.6 | 7 | 6 | 1.81 |
+
+The code from the true gain uses the table in counts per 0.15 V. The code picked also carries the preset ladder, whose step follows vdd (0.142 V at ss_hot, 0.159 V at ff_cold), and that moves it by about one code on its own.
+
+We conclude that the misread is not within what the bandwidth rows allow:
+
+- At the furthest crossing above vmid the parabola reads 13 to 36 % high, and at the furthest below it 8 to 25 % high, at every corner. The code falls 2 to 5 steps below the one that the true gain would give, except where code 15 caps both. Attempt 1 expected 5 to 12 % at ss_hot only.
+- At the corner's own temperature these crossings give 1.34 to 1.72 MHz, down to 1.50 MHz at tt and 1.34 MHz at ss_hot. The temperature ramp takes about another 9 % off at tt (1.797 to 1.634 MHz on the loop bench's channel).
+- At ss_hot 0.25 V above vmid the true gain is 57 MHz/V, below the table's last threshold (75.5 MHz/V), so even code 15 gives only 1.39 MHz. The trim range is short there as well.
+- The model bench simulates 0.30 V, vmid, the preset on the channel's side, 0.90 V and a pair about the crossing, and interpolates the other preset. On this curve that misses at ff_cold, where it reads 97.6 MHz/V and code 8 on the loop bench's channel while the measured counts give 104.1 MHz/V and code 6. With code 6 the model gives 1.814 MHz at ff_cold and 1.411 MHz with 1.95 dB of peaking at the hot end of the ramp. The bandwidth row's figure at ff_cold (1.566 MHz) therefore comes from a code that the logic would not pick.
+
+Nothing in the logic, benches or limits was changed, and the item stays open. For attempt 3 we propose a fourth count at vmid -+ 2 steps on the crossing's side, which the sign of W - Cmid against A gives. The gain is then the slope of the cubic through the four counts where it meets W. On the same curves this reads -4.6 to +2.1 % wherever the fourth preset lies inside 0.30 to 0.90 V (every tt case, ss_hot above vmid, ff_cold below vmid). Its tap would sit at 0.25 or 0.75 of vdd, which is 0.285 V at ss_hot and 0.945 V at ff_cold, outside the window measured here, so attempt 3 must measure the curve there first. The fourth count adds about 84 us. A parabola through the three counts nearest the crossing was also tried and reads up to 13.5 % low below vmid, so it is not enough. Separately, the 57 MHz/V crossing at ss_hot needs either codes beyond 540 uA or a search that keeps crossings nearer vmid, and the model bench should simulate both presets.
