@@ -109,11 +109,11 @@ foreach tag 030 060 090
     let count = count + 1
   end
   let part = slopes[8 * level_index, 8 * level_index + 7]
-  let spread = 100 * (vecmax(part) - vecmin(part)) / mean(part)
   if vecmin(part) le 0
     echo "slope at $tag is not positive"
     quit 1
   end
+  let spread = 100 * (vecmax(part) - vecmin(part)) / mean(part)
   echo "slope_var_{$tag}_pct = $&spread"
   let slope_ua = mean(part) * 1e6
   echo "slope_{$tag}_ua = $&slope_ua"

@@ -36,4 +36,4 @@ Before the fix, the extracted netlist gave the DN dummy switch MNDD as = 94.2 um
 - Cause: for a device whose source and drain are one net, Magic's extraction gives the whole Metal1 area and perimeter of that net as the source junction (the node of SD held 94.19 um² of Metal1). The strips were aligned at the bottom of each row, so the short strips of switches and dummies reached their tracks through long Metal1 stubs past the 16 um cascodes.
 - Fix: strips are aligned at the top of the row, so every source and drain stub ends just above its own strip. MNDD now carries 40.6 um² and 321 um, MHDU 31.9 um², and the wiring fell from 1005 to 950 fF.
 
-The remaining area on SD and SU is still larger than the diffusion drawn. Simulations of the extracted netlist therefore see more capacitance on the sources of the DN and UP switches than the layout has.
+The remaining area on SD and SU is still larger than the diffusion drawn. Simulations of the extracted netlist therefore see more capacitance on the sources of the DN and UP switches than the layout has. The extraction is signoff's own, so the item stays on the pending list as a tool item. As the stand-in check, the cp bench's deck at tt was rerun by hand on the same extracted netlist with those two devices given the areas of their siblings (as = 0, which the kit's model fills in from w). It read 0.897 % against 0.837 % as extracted, both far inside the 10 % limit.
