@@ -984,9 +984,11 @@ def _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, v
 
     # NOISE: REFERENCE PATH
     leading = pump["compared"][pump["each"] >= 0.3e-9]
-    up_rises = [pulse_after(vectors["time"], vectors["up"], vdd / 2, edge - 0.1e-9, edge + 1.5e-9)[0]
-                for edge in leading]
     levels, swings = noises.node_levels(vectors, pump["compared"][0] - PERIOD / 2, pump["compared"][-1] + PERIOD / 2)
+    # The middle of UP's swing need not be vdd / 2 (3 mV above it with the extracted pump at tt),
+    # so UP's rise is taken at that middle, the level at which the path walks back from it.
+    up_rises = [pulse_after(vectors["time"], vectors["up"], levels["up"], edge - 0.1e-9, edge + 1.5e-9)[0]
+                for edge in leading]
     slews = noises.path_edges(vectors, levels, leading, up_rises)
     edge_jobs = [runner.deck("reference noise",
                              noises.edge_noise_deck(header, netlist, vdd, vcc, lambda: setup_lines(text, vdd, vctrl),

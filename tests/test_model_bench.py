@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import model, noise
+from bench import model, noise, waves
 from bench.model import ModelBenchError
 
 NETLIST = """\
@@ -614,6 +614,20 @@ def test_path_edges_walk_back_from_up():
     assert slews["up"] == pytest.approx(40e9, rel=1e-3)
     with pytest.raises(ModelBenchError):
         noise.path_edges(vectors, {**levels, "a": 2.0}, [10e-9], [10.4e-9 + 0.6 / 40e9], path=["a", "b", "up"])
+
+
+def test_path_edges_need_up_rise_at_its_own_level():
+    # UP overshoots to 1.3 V, so the middle of its swing lies above vdd / 2
+    time = np.linspace(0, 20e-9, 20001)
+    up = np.clip((time - 10.4e-9) * 40e9, 0, 1.3)
+    vectors = {"time": time, "b": 1.2 - np.clip((time - 10.2e-9) * 20e9, 0, 1.2), "up": up}
+    levels, _ = noise.node_levels(vectors, 0, 20e-9, path=["b", "up"])
+    at_half = waves.crossings(time, up, 0.6, "rise")[0]
+    at_middle = waves.crossings(time, up, levels["up"], "rise")[0]
+    with pytest.raises(ModelBenchError):
+        noise.path_edges(vectors, levels, [10e-9], [at_half], path=["b", "up"])
+    slews = noise.path_edges(vectors, levels, [10e-9], [at_middle], path=["b", "up"])
+    assert slews["up"] == pytest.approx(40e9, rel=1e-3)
 
 
 def test_copy_lines_renames_local_nets_only():

@@ -74,6 +74,59 @@ Phase-domain model says.
 Rows of the specification that no bench serves yet,
 the parts not built, and every open design item are listed in `signoff/pending`, which CI prints.
 
+## Drawn charge pump
+
+The charge pump with its gated offset sink (cp) is the drawn block. `layout/cp.tcl` draws it in
+Magic (`make layout` writes `build/layout/cp.gds`) as a stack of rows, each a line of diffusion
+strips inside their own guard ring: a ptap ring around every NMOS group, an ntap ring in every
+N-well, and a well of its own for the hv switch, each cascode and the logic. The UP source MPUP is
+split in two halves about its reference MPREF and the copies MPM2 and MPM3, and the DN source MNDN
+in two halves about the offset sink MNOF, the reference MNREF and MNB4, with dummies at both ends
+of each array. Every net runs on a Metal2 track in its row, and a Metal3 line joins a net's
+tracks across rows. The design failures met on the way are in doc/failures/layout.md.
+
+`signoff/cp.toml` signs off the pump alone: the kit's KLayout DRC deck, an LVS match against the
+schematic, extraction of capacitance, and the cp bench (`bench/cp.sp`), which drives UP, UPB, DN,
+DNB and GATE through kit inverters, holds OUT at 0.30, 0.60 and 0.90 V with the offset gated, and
+takes the spread of the eight slopes of pumped charge across UP widths of 0.42 to 2.08 ns. In
+`signoff/sikor.toml` cp has its layout, so the pump, spur, loop and model benches simulate the
+extracted pump, and its schematic no longer carries estimated wire loads. Each finger is a device
+of its own in the extracted netlist (204 devices against 70 in the schematic), so the pump's share
+of every bench costs about three times its schematic's.
+
+| Figure | tt | ss_hot | ff_cold | Run, netlist |
+|---|---|---|---|---|
+| cp_slope (%), at most 10 | 0.837 | 0.743 | 1.013 | cp bench in CI, extracted |
+| cp_slope (%), schematic | 0.617 | 0.666 | 1.832 | cp bench, `signoff sim ... --schematic`, hand run |
+| drc, lvs | no violation, 70 devices and 21 ports match | | | CI |
+| cp.area_um2 | 8425 (85.3 x 98.7 um) | | | CI |
+| wiring (fF) | 950 | | | `signoff run signoff/cp.toml --only pex` |
+
+Beside the schematic's figures, the benches that hold the pump gave, on the extracted pump:
+
+| Row | Limit | tt | ss_hot | ff_cold | Run, netlist |
+|---|---|---|---|---|---|
+| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench in CI, extracted pump |
+| pump_slope_pvt (%) | at most 10 | 1.861 | 1.230 | 1.503 | pump bench in the CI run of eb9525a, schematic |
+| pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench in CI, extracted pump |
+| pump_slope (%), 20 samples | at most 10 | 1.291 to 2.266 | | | eb9525a, schematic |
+| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench in CI, extracted pump |
+| ref_spur (dBc) | at most -45 | -63.67 | -67.56 | -60.55 | eb9525a, schematic |
+| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench in CI, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 8.22 | 7.78 | 8.27 | eb9525a, schematic |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench in CI, transistor run, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench in CI, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | eb9525a, schematic |
+| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench in CI against the model, extracted pump |
+| model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | eb9525a, schematic |
+| power (mW) | at most 50 | 21.18 | | | loop bench in CI, transistor run, extracted pump |
+The extracted netlist gives the two dummy switches MNDD and MHDU, whose source and drain are one
+net, a junction area equal to that net's Metal1 area (40.6 and 31.9 um2). This is the extraction's
+doing and stays on the pending list as a tool item. A hand run of the cp bench at tt with those two
+areas set as their siblings' read 0.897 % against 0.837 %.
+
+![Layout of cp, make layout (build/layout/cp.gds), 85.3 x 98.7 um](doc/plots/cp_layout.png)
+
 ## Loop bench
 
 The loop bench runs on a fractional channel, N = 24 + 1365/4096 (2.4333 GHz), in manual mode,

@@ -91,3 +91,34 @@ The bench takes the time of PH0's first edge from a short run of refdiv2 alone a
 - The DN tail above gives each period a memory of the one before. The static slope does not show it, and no bench measures its effect on the loop's noise yet.
 - With the pump off, OUT above 0.80 V at ss_hot conducts backwards through the UP cascode and source into the leakage drain: the static deck gives 31 nA out of the filter at 0.90 V, against 1.0 nA at 0.60 V.
 - A loop that rails high pumps OUT towards VCC. The DN and offset cascodes, whose bulk is VSS, and the preset switches would then see more than 1.32 V. In normal operation at ff_cold (OUT 0.30 to 0.90 V, every switch state and preset, and the bench's transient at 0.30 and 0.90 V) the analog devices see at most 1.07 V (MPUC, drain to source) and the logic gates 1.29 V while they switch (hand checks of the schematic).
+
+## Operating point after the UP turn-on delay (attempt 1 of 3)
+
+The loop balances at an offset of 1.45 to 1.52 ns, not the 1.25 ns of the plan, because the UP current starts about 0.2 ns after UP rises while the gated offset charge is fixed at a quarter of Icp for 5 ns. The modulator's swing of -+0.83 ns then reaches about 0.65 to 2.31 ns of offset, or 0.98 to 2.64 ns of UP pulse with the 0.33 ns reset, beyond the 0.42 to 2.08 ns that the pump rows cover. Moving the balance back would need a smaller offset current, which the architecture fixes at a quarter of Icp, or a faster UP turn-on through the 64 um hv switch.
+
+As this attempt we measured whether the pump stays linear over the wider swing. The cp bench's deck at tt on the extracted pump (the run folder of a `signoff sim signoff/cp.toml cp` run) was rerun by hand with nine UP widths from 0.42 to 2.64 ns in steps of 0.2775 ns:
+
+| Output level (V) | 0.30 | 0.60 | 0.90 |
+|---|---|---|---|
+| slope variation, 0.42 to 2.64 ns (%) | 1.80 | 1.62 | 1.63 |
+| slope variation, 0.42 to 2.08 ns, same netlist (%) | 0.84 | 0.68 | 0.66 |
+| mean slope, 0.42 to 2.64 ns (uA) | 386.4 | 384.7 | 382.3 |
+
+The wider swing doubles the spread but leaves it far inside the 10 % limit, so the shifted balance costs no linearity. The balance itself still differs from the plan, and the item stays open until the model or the offset accounts for it.
+
+## Output leakage with the pump off (attempt 1 of 3)
+
+With the pump off, OUT leaks 31 nA at 0.90 V at ss_hot and 170 to 212 nA at fast MOS, 125 C and low supply (make crossings, schematic). In lock the loop cancels a leak with a longer UP pulse, so a leak acts as a small continuous sink beside the pulses, like the bench sink of the spur bench's ungated run at a far smaller current. That run at tt on the extracted pump (signoff sim of the spur bench) read 3003 uV of ripple from a 50.3 uA continuous sink and its pulse, and 1207 uV gated.
+
+Scaled to 212 nA, the ripple from the leak is 12.7 uV. Added in phase to the gated ripple it raises the reference spur by 0.09 dB. The extra UP charge is 2.1 fC a period, which moves the balance by 5.5 ps. Neither reaches a row, so we close the item on this estimate. It was not simulated at the crossing corner.
+
+## Memory of the DN tail measured (attempt 1 of 3)
+
+The cp bench holds each UP width for two periods and measures the second, so the DN tail from the width before never lands in a measured period. Its deck was rerun by hand at tt and ss_hot on the extracted pump (run folders of `signoff sim signoff/cp.toml cp`) with the first period after each width step measured as well. The difference between the two periods is the charge that the earlier width leaves behind, and it is given below in percent of the charge of the 0.2075 ns step itself:
+
+| Corner | Level 0.30 V | Level 0.60 V | Level 0.90 V |
+|---|---|---|---|
+| tt | -0.37 to -0.09 % | -0.07 to 0.10 % | -0.04 to 0.13 % |
+| ss_hot | -0.66 to -0.33 % | -0.16 to -0.03 % | 0.38 to 0.60 % |
+
+The same difference with no width step (the first measured width) is 0.01 to 0.14 fC, against 78 fC a step. The memory is a fraction of a percent of each step's charge, nearly the same for every width at one level, so in the loop it acts as a small linear filter on the pulse sequence. The part that changes with the width, which could fold the modulator's noise, is at most 0.33 percentage points. We close the item on this measurement. ff_cold was not run.
