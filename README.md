@@ -30,13 +30,14 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) at the corner named, and every one
-except lock_typ, lock and channel was printed by the whole `bash .ci/run` of commit eb9525a (Run
-time), which runs each row at its own corners and the 20 pump samples, and which gave the same
-figures as the earlier whole run of commit 1705cc1. lock_typ, lock and channel come from the hand
-runs in Loop to lock, because CI stops the settling run before lock. Limits are the
-specification's; the model's figures are estimates from measured block figures, as the note
-Phase-domain model says.
+The charge pump is drawn, and every bench that holds it simulates its extracted netlist
+(extracted pump below); the other blocks are schematics. Every figure except lock_typ, lock and
+channel was printed by the whole `bash .ci/run` of commit 3d4eea8 (Run time), which runs each row
+at its own corners and the 20 pump samples. lock_typ, lock and channel come from the hand runs in
+Loop to lock, made before the pump was drawn, because CI stops the settling run before lock.
+Limits are the specification's; the model's figures are estimates from measured block figures,
+as the note Phase-domain model says. Drawn charge pump gives the schematic's figures beside the
+extracted ones.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure, netlist |
 |---|---|---|---|---|---|
@@ -46,24 +47,25 @@ Phase-domain model says.
 | coil_q | 10 to 12 | 10.95 | | | coil bench |
 | retime_margin (ps) | at least 80 | 137.5 | 86.9 | 141.7 | divider bench, schematic |
 | retime_margin_temp (ps), project row | at least 80 | -40 C: 138.9, 125 C: 108.0 | | | divider bench, schematic |
-| ref_spur (dBc) | at most -45 | -63.67 | -67.56 | -60.55 | spur bench, schematic |
-| gating_gain (dB), stretch | at least 6 | 8.22 | 7.78 | 8.27 | spur bench, schematic |
-| pump_slope (%), 20 samples | at most 10 | 1.291 to 2.266 | | | pump bench, schematic |
-| pump_slope_pvt (%) | at most 10 | 1.861 | 1.230 | 1.503 | pump bench, schematic |
-| jitter (ps), estimate | at most 2.0 | 1.731 | 1.469 | 1.745 | model |
-| bandwidth (MHz) | 1.5 to 2.5 | 1.634 | 2.336 | 1.566 | model |
-| bandwidth_typ (MHz), project row for the filter fault | 1.5 to 2.5 | 1.634 | | | model |
-| peaking (dB) | at most 2.0 | 1.624 | 1.423 | 1.835 | model |
+| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench, extracted pump |
+| pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench, extracted pump |
+| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench, extracted pump |
+| cp_slope (%), drawn pump alone | at most 10 | 0.837 | 0.743 | 1.013 | cp bench (signoff/cp.toml), extracted |
+| jitter (ps), estimate | at most 2.0 | 1.734 | 1.463 | 1.735 | model, from block runs with the extracted pump |
+| bandwidth (MHz) | 1.5 to 2.5 | 1.642 | 2.345 | 1.575 | model, from block runs with the extracted pump |
+| bandwidth_typ (MHz), project row for the filter fault | 1.5 to 2.5 | 1.642 | | | model |
+| peaking (dB) | at most 2.0 | 1.621 | 1.427 | 1.829 | model |
 | temp_ramp (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
-| relock (us) | at most 8 | 6.74 | 7.29 | 5.15 | model |
-| frac_spur (dBc), stretch | at most -45 | -60.44 | -64.82 | -62.34 | model |
-| lock_typ (us) | at most 5 | not measured in CI (pending); 3.180 in a 4.97 us run outside CI | | | loop bench, settling run |
-| lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.930 outside CI | loop bench, settling run |
-| lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run |
-| lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | loop bench, transistor and settling runs |
-| channel (ppm) | at most 10 | not measured in CI; 0.220 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 0.969 outside CI | loop bench, settling run |
-| model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | loop bench against the model, 0.3 us settling run |
-| power (mW) | at most 50 | 21.17 | | | loop bench, transistor run |
+| relock (us) | at most 8 | 6.75 | 7.29 | 5.16 | model |
+| frac_spur (dBc), stretch | at most -45 | -58.21 | -65.01 | -62.57 | model |
+| lock_typ (us) | at most 5 | not measured in CI (pending); 3.180 in a 4.97 us run outside CI | | | loop bench, settling run, schematic pump |
+| lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.930 outside CI | loop bench, settling run, schematic pump |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench, transistor and settling runs, extracted pump |
+| channel (ppm) | at most 10 | not measured in CI; 0.220 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 0.969 outside CI | loop bench, settling run, schematic pump |
+| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench against the model, 0.3 us settling run, extracted pump |
+| power (mW) | at most 50 | 21.18 | | | loop bench, transistor run, extracted pump |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
 | bias_icp_r1 (%), project row | at most 5 | 1.20 | 3.38 | 4.73 | vco bench, schematic |
@@ -91,35 +93,37 @@ DNB and GATE through kit inverters, holds OUT at 0.30, 0.60 and 0.90 V with the 
 takes the spread of the eight slopes of pumped charge across UP widths of 0.42 to 2.08 ns. In
 `signoff/sikor.toml` cp has its layout, so the pump, spur, loop and model benches simulate the
 extracted pump, and its schematic no longer carries estimated wire loads. Each finger is a device
-of its own in the extracted netlist (204 devices against 70 in the schematic), so the pump's share
-of every bench costs about three times its schematic's.
+of its own in the extracted netlist (204 devices against 70 in the schematic), so the cp bench
+takes 6.5 minutes at tt against 1.7 on the schematic (hand runs alone on one core), and the pump
+bench about twice as long as before (Run time).
 
 | Figure | tt | ss_hot | ff_cold | Run, netlist |
 |---|---|---|---|---|
-| cp_slope (%), at most 10 | 0.837 | 0.743 | 1.013 | cp bench in CI, extracted |
-| cp_slope (%), schematic | 0.617 | 0.666 | 1.832 | cp bench, `signoff sim ... --schematic`, hand run |
-| drc, lvs | no violation, 70 devices and 21 ports match | | | CI |
-| cp.area_um2 | 8425 (85.3 x 98.7 um) | | | CI |
+| cp_slope (%), at most 10 | 0.837 | 0.743 | 1.013 | cp bench in the CI run of 3d4eea8, extracted |
+| cp_slope (%), schematic | 0.617 | 0.666 | 1.832 | cp bench, hand run of `signoff sim signoff/cp.toml cp --schematic` |
+| drc, lvs | no violation, 70 devices and 21 ports match | | | CI run of 3d4eea8 |
+| cp.area_um2 | 8425 (85.3 x 98.7 um) | | | CI run of 3d4eea8 |
 | wiring (fF) | 950 | | | `signoff run signoff/cp.toml --only pex` |
 
-Beside the schematic's figures, the benches that hold the pump gave, on the extracted pump:
+The benches that hold the pump gave these figures on the extracted pump, beside the schematic's from the whole CI run of commit eb9525a:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, netlist |
 |---|---|---|---|---|---|
-| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench in CI, extracted pump |
+| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench in the CI run of 3d4eea8, extracted pump |
 | pump_slope_pvt (%) | at most 10 | 1.861 | 1.230 | 1.503 | pump bench in the CI run of eb9525a, schematic |
-| pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench in CI, extracted pump |
+| pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench in the CI run of 3d4eea8, extracted pump |
 | pump_slope (%), 20 samples | at most 10 | 1.291 to 2.266 | | | eb9525a, schematic |
-| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench in CI, extracted pump |
+| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench in the CI run of 3d4eea8, extracted pump |
 | ref_spur (dBc) | at most -45 | -63.67 | -67.56 | -60.55 | eb9525a, schematic |
-| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench in CI, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench in the CI run of 3d4eea8, extracted pump |
 | gating_gain (dB), stretch | at least 6 | 8.22 | 7.78 | 8.27 | eb9525a, schematic |
-| lock_count | at most 0 | 0 | 0 | 0 | loop bench in CI, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench in CI, extracted pump |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench in the CI run of 3d4eea8, transistor run, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench in the CI run of 3d4eea8, extracted pump |
 | lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | eb9525a, schematic |
-| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench in CI against the model, extracted pump |
+| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench in the CI run of 3d4eea8 against the model, extracted pump |
 | model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | eb9525a, schematic |
-| power (mW) | at most 50 | 21.18 | | | loop bench in CI, transistor run, extracted pump |
+| power (mW) | at most 50 | 21.18 | | | loop bench in the CI run of 3d4eea8, transistor run, extracted pump |
+
 The extracted netlist gives the two dummy switches MNDD and MHDU, whose source and drain are one
 net, a junction area equal to that net's Metal1 area (40.6 and 31.9 um2). This is the extraction's
 doing and stays on the pending list as a tool item. A hand run of the cp bench at tt with those two
@@ -245,51 +249,56 @@ the working tree of the commit that added the target (schematic, the bench's han
 ## Plots
 
 The plots in `doc/plots/` are written by `bench/plot_tuning.py`, `bench/plot_lock.py` and the model
-bench from a run folder, and each names its run in its title.
+bench from a run folder, and by `layout/plot.py` from the built layout (`make layout-plot`), and
+each names its run in its title. The layout plot is in Drawn charge pump.
 
-![Tuning of the 16 bands at tt, vco bench in the signoff sim run of the Results (schematic)](doc/plots/tuning_tt.png)
+![Tuning of the 16 bands at tt, from a signoff sim run of the vco bench named in its title (schematic)](doc/plots/tuning_tt.png)
 
 ![Lock transient of the settling run at tt: transistor core with behavioural oscillator and divider, the loop bench to lock (SIKOR_LOOP_FULL=1, as make loop-lock runs it) at commit 1776cc3, locked at 2.16 us](doc/plots/lock_tt.png)
 
-![Phase noise by source at tt, model estimate from the model bench in the signoff sim run of the Results (commit 1776cc3), titled hand run because that run set no run name](doc/plots/phase_noise_tt.png)
+![Phase noise by source at tt, model estimate from a signoff sim run of the model bench at commit 1776cc3, before the pump was drawn, titled hand run because that run set no run name](doc/plots/phase_noise_tt.png)
 
 ## Run time
 
-CI runs `signoff run -j N` with N the machine's cores, and signoff runs that many benches at a
-time, each ngspice run on one thread (the vco, divider, model and loop benches start two runs at
-a time of their own). Until commit 1705cc1 `.ci/run` took N from `nproc` after it had set
-OMP_NUM_THREADS=1, which nproc follows, so CI ran every bench on one core and timed out (the note
-CI failures).
+CI runs `signoff run -j N` on each configuration, with N the machine's cores, and signoff runs
+that many benches at a time, each ngspice run on one thread (the vco, divider, model and loop
+benches start two runs at a time of their own). Until commit 1705cc1 `.ci/run` took N from
+`nproc` after it had set OMP_NUM_THREADS=1, which nproc follows, so CI ran every bench on one core
+and timed out (the note CI failures).
 
-Whole `bash .ci/run` runs on fresh clones with an empty HOME, held to two cores with `taskset`
-on this machine, which other runs shared, both ended SIGNOFF OPEN:
+Whole `bash .ci/run` runs on fresh clones with an empty HOME on this machine, which other runs
+shared, held to the cores named with `taskset`:
 
-| Commit | Wall time (min) | CPU time (min) | spec check (min) | faults (min) |
+| Commit | Cores | Wall time (min) | CPU time (min) | Result |
 |---|---|---|---|---|
-| 1705cc1 | 105 | 185 | 92 | 11 |
-| eb9525a | 94 | 173 | 87 | 6 |
+| 1705cc1 | 2 | 105 | 185 | SIGNOFF OPEN |
+| eb9525a | 2 | 94 | 173 | SIGNOFF OPEN |
+| 6397c3e | 4 | 76 | 246 | SIGNOFF FAIL: the model bench stopped at tt and ss_hot on the extracted pump (fixed in 3d4eea8) |
+| 3d4eea8 | 4 | 79 | 258 | cp SIGNOFF PASS, sikor SIGNOFF OPEN, 4 of 4 faults caught |
 
-The rest of the wall time is the install, build and tests, about 2 minutes. Each bench's wall
-time a run in the run of eb9525a, with two benches running at once:
+In the run of 3d4eea8 the build and tests took about 3 minutes, signoff/cp.toml 6 minutes, the
+spec check of signoff/sikor.toml 63 minutes and its faults 8. Each bench's wall time a run there,
+with four runs at once:
 
 | Bench | Wall time a run (min) | Runs in CI |
 |---|---|---|
+| cp (signoff/cp.toml) | 5.7 | 3 |
 | coil | 0.01 | 1 |
-| vco | 6.6 | 3 |
-| divider | 3.2 | 5: three corners, tt at -40 and 125 C |
-| pump | 1.5 | 23: three corners and 20 samples |
+| vco | 5.4 | 3 |
+| divider | 2.8 | 5: three corners, tt at -40 and 125 C |
+| pump | 3.6 | 23: three corners and 20 samples |
 | outbuf | 0.05 | 3 |
-| spur | 2.5 | 3 |
-| model | 4.3 | 3 |
-| logic | 1.9 | 1 |
-| loop, as in CI | 21.9 | 3 |
-| faults: pump, model, logic | serial runs of those benches | 3, 1, 1 |
+| spur | 3.6 | 3 |
+| model | 5.0 | 3 |
+| logic | 2.0 | 1 |
+| loop, as in CI | 26.1 | 3 |
+| faults: layout, pump, model, logic | LVS of the patched layout, serial runs of those benches | 1, 3, 1, 1 |
 
-The three loop runs come last in the spec check, so the last of them runs largely alone. Commit
-eb9525a runs the loop bench's transistor run and settling run side by side, and judges the filter
-fault at tt alone (bandwidth_typ). The CPU time is still above the 150 core-minutes that a
-two-core CI machine allows in its 120 minutes, and the settling run to lock would add 36 to 50
-core-minutes a corner, so it stays outside CI (ci-time on the pending list).
+The drawn pump added most of the rise from 173 to 258 CPU-minutes: the cp bench (17), the pump
+bench at more than twice its schematic cost a run (82 against 35), and a few minutes each in the
+loop, spur and model benches. That is far above the 150 core-minutes that a two-core CI machine
+allows in its 120 minutes, and the settling run to lock would add 36 to 50 core-minutes a corner,
+so it stays outside CI (ci-time on the pending list).
 
 Outside CI, the runs in Loop to lock took 45 to 62 minutes of wall time a corner, the crossing
 corners 37 core-minutes (`make crossings`, note Crossing corners), and `make divider-range` about

@@ -119,3 +119,10 @@ With the measured pump curve as it is, the same windowed mean does not settle: a
 Every miss at ff_cold comes from the oscillator. Band 4 at -40 C tunes by only 15.6 MHz from 0.30 V to vmid (0.63 V) and by 29 MHz from vmid to 0.90 V, and the gain at the operating point is 34 MHz/V (29 MHz/V at 0.36 V and 125 C in a hand run). The varactor's steep region sits in the upper half of the window at ff_cold, where VBVAR is 1.122 V against 1.048 V at tt (bias notes). With icp_trim at its top code, which gives 1.35 times the pump current of code 8, the loop reaches 0.78 to 0.91 MHz and peaks by 2.7 to 2.9 dB, and relock is slow for the same reason. The ramp's worst case is band 7 searched at -40 C for 2.510 GHz, which needs 0.202 V at 125 C, because the lower half of the window cannot cover half a band step plus a count of the 512-period search (about 4.8 MHz). The mend we see for all four rows is a varactor bias that keeps its temperature slope but follows vmid and the lv_nmos threshold rather than vdd, so that the steep region stays centred on vmid at every corner. A wider trim range alone would help bandwidth and peaking but not the ramp.
 
 The tt relock miss is the settling tail after a DN pulse of almost a whole period. With the first divider edge within half a period of the reference edge the same model relocks within 6.51 us, and from the operating point in 0.78 us, where only the 20 ppm that standby's leak leaves remains. A restart that places the divider's first edge near the reference edge (the divider held until hold_pfd is released, for example), or a higher filter zero at its cost in peaking, would give back the margin.
+
+## Reference path lost on the extracted pump
+
+The first whole CI run with the drawn pump (commit 6397c3e) ended SIGNOFF FAIL: the model bench stopped at tt and ss_hot with "up does not switch ahead of the UP rise", so every model row and the filter fault had no figure.
+
+- Cause: the reference-path noise walks back from each UP rise, and takes every node's edge at the middle of that node's swing. The UP rise itself was taken at vdd / 2. With the extracted pump on UP, its swing ran from -20 to 1226 mV at tt, so the middle lay 3 mV above vdd / 2 and UP crossed it a fraction of a picosecond after the rise that the walk started from.
+- Fix: the UP rise is taken at the middle of UP's own swing. A test holds a pulse whose middle lies above vdd / 2. Hand runs of the model bench then passed at all three corners, and so did the next whole CI run (3d4eea8).

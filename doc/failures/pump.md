@@ -122,3 +122,11 @@ The cp bench holds each UP width for two periods and measures the second, so the
 | ss_hot | -0.66 to -0.33 % | -0.16 to -0.03 % | 0.38 to 0.60 % |
 
 The same difference with no width step (the first measured width) is 0.01 to 0.14 fC, against 78 fC a step. The memory is a fraction of a percent of each step's charge, nearly the same for every width at one level, so in the loop it acts as a small linear filter on the pulse sequence. The part that changes with the width, which could fold the modulator's noise, is at most 0.33 percentage points. We close the item on this measurement. ff_cold was not run.
+
+## Stress in a railed loop (attempt 1 of 3)
+
+When the oscillator cannot reach the channel, the detector gives long UP pulses every period and the sequencer keeps the loop closed through two relock attempts before it starts a new search, so OUT can sit at its upper rail for tens of microseconds. We measured where that rail lies and which devices it stresses, on the extracted pump at ff_cold (vcc 1.575 V, vdd 1.26 V, the cp bench's netlist, hand runs). A DC sweep of OUT with UP held on and the offset off gave 401 uA at 1.0 V, 180 uA at 1.50 V and zero at 1.574 V, so a railed loop takes OUT to VCC.
+
+At OUT = 1.57 V the operating point gives every 1.2 V device's gate-source, gate-drain and drain-source voltage. Only the NMOS halves of the three preset switches exceed 1.32 V: their gates sit at 0 V with OUT on one side, 1.57 V across the oxide. The DN and offset cascodes see 0.95 and 1.00 V drain to source (NCD at 0.63 V, NCO at 0.57 V), the PMOS halves of the presets 0.31 V, and every other device at most vdd.
+
+The item stays open. The next attempt is on the three preset NMOS devices: a thick-oxide device there needs a check of its on-resistance at vhi, or the sequencer must open the loop sooner once the count shows it railed.

@@ -91,3 +91,11 @@ We conclude that the misread is not within what the bandwidth rows allow:
 - The model bench simulates 0.30 V, vmid, the preset on the channel's side, 0.90 V and a pair about the crossing, and interpolates the other preset. On this curve that misses at ff_cold, where it reads 97.6 MHz/V and code 8 on the loop bench's channel while the measured counts give 104.1 MHz/V and code 6. With code 6 the model gives 1.814 MHz at ff_cold and 1.411 MHz with 1.95 dB of peaking at the hot end of the ramp. The bandwidth row's figure at ff_cold (1.566 MHz) therefore comes from a code that the logic would not pick.
 
 Nothing in the logic, benches or limits was changed, and the item stays open. For attempt 3 we propose a fourth count at vmid -+ 2 steps on the crossing's side, which the sign of W - Cmid against A gives. The gain is then the slope of the cubic through the four counts where it meets W. On the same curves this reads -4.6 to +2.1 % wherever the fourth preset lies inside 0.30 to 0.90 V (every tt case, ss_hot above vmid, ff_cold below vmid). Its tap would sit at 0.25 or 0.75 of vdd, which is 0.285 V at ss_hot and 0.945 V at ff_cold, outside the window measured here, so attempt 3 must measure the curve there first. The fourth count adds about 84 us. A parabola through the three counts nearest the crossing was also tried and reads up to 13.5 % low below vmid, so it is not enough. Separately, the 57 MHz/V crossing at ss_hot needs either codes beyond 540 uA or a search that keeps crossings nearer vmid, and the model bench should simulate both presets.
+
+## Lock on a standing late error (attempt 1 of 3)
+
+The lock detector strobe comes 3.4 to 3.9 ns after the reference edge, while a divider edge held 3 ns late could lock once the strobe is later than about 3.6 ns (doc/logic.rst, Lock detector). This attempt asked what it takes for the loop to hold such an error for the 64 clean comparisons that lock needs.
+
+A divider edge 3 ns late gives an UP pulse 1.5 ns longer than at the balance (1.47 ns at tt in the pump bench), which is about 590 fC a period more than the window's charge takes away with 383 uA of pump current. On the 146 pF of C1 that is 4 mV a period, or 0.43 MHz a period with 108 MHz/V, and the loop's 2 MHz bandwidth pulls the error in within a few hundred nanoseconds. To hold it for 640 ns, something must supply about 59 uA without pause, against the pump's largest off leakage of 0.21 uA (make crossings). No normal operation does that, so only a broken loop can lock this way.
+
+The item stays open, because the logic bench can still lock on a held 3 ns error with the strobe at 3.89 ns and a broken pump of that kind is not ruled out. The next attempt is a strobe taken from ph90 through a shorter delay, whose spread over the corners fits the window.
