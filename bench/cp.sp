@@ -1,8 +1,13 @@
 * cp: slope of pumped charge against UP pulse width, offset gated, output held
 
-.param width=1.25n level=0.60
+.param width=0.42n level=0.60
 .param period=10n edge=50p reset=0.3n
 .param first=3n
+.csparam period={period}
+.csparam edge={edge}
+.csparam reset={reset}
+.csparam first={first}
+.csparam shortest={width}
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -56,31 +61,33 @@ set noaskquit
 * Nine widths in rising order at each level, one transient a level. Eight periods at the first
 * width let the bias lines settle (five left 1.4 % where eight give 0.6 % at tt), then each width
 * holds for two periods and the second is measured, so the DN tail from the width before never
-* lands in a measured period. The sources are altered 5 ns after a reference edge, where every
-* pulse is low.
+* lands in a measured period. The sources are altered half a period after a reference edge,
+* where every pulse is low.
+let warm = 8
 let pitch = 0.2075e-9
-let widths = 0.42e-9 + pitch * vector(9)
+let widths = shortest + pitch * vector(9)
 let charges = vector(27)
 let worst = 0
 let high = @vdd[dc]
 let index = 0
+let change = first + (warm + 1.5) * period
+let end = first + (warm + 17.5) * period
 foreach level 0.30 0.60 0.90
   alterparam level = $level
-  alterparam width = 0.42n
   reset
-  stop when time > 98n
-  tran 5p 258n 0 20p
+  stop when time > $&change
+  tran 5p $&end 0 20p
   let step = 1
   while step < 9
     let w = widths[step]
-    let delay = 3e-9 + w - 0.3e-9
-    alter @vsup[pulse] = [ 0 $&high 3e-9 50e-12 50e-12 $&w 10e-9 ]
-    alter @vsupb[pulse] = [ $&high 0 3e-9 50e-12 50e-12 $&w 10e-9 ]
-    alter @vsdn[pulse] = [ 0 $&high $&delay 50e-12 50e-12 0.3e-9 10e-9 ]
-    alter @vsdnb[pulse] = [ $&high 0 $&delay 50e-12 50e-12 0.3e-9 10e-9 ]
+    let delay = first + w - reset
+    alter @vsup[pulse] = [ 0 $&high $&first $&edge $&edge $&w $&period ]
+    alter @vsupb[pulse] = [ $&high 0 $&first $&edge $&edge $&w $&period ]
+    alter @vsdn[pulse] = [ 0 $&high $&delay $&edge $&edge $&reset $&period ]
+    alter @vsdnb[pulse] = [ $&high 0 $&delay $&edge $&edge $&reset $&period ]
     delete all
     if step < 8
-      let next = 98e-9 + 20e-9 * step
+      let next = first + (warm + 2 * step + 1.5) * period
       stop when time > $&next
     end
     resume
@@ -88,8 +95,8 @@ foreach level 0.30 0.60 0.90
   end
   let step = 0
   while step < 9
-    let from = 88e-9 + 20e-9 * step
-    let to = from + 10e-9
+    let from = first + (warm + 2 * step + 0.5) * period
+    let to = from + period
     meas tran charge integ i(vout) from=$&from to=$&to
     let charges[index] = charge
     let index = index + 1
