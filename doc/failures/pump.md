@@ -110,11 +110,11 @@ The wider swing doubles the spread but leaves it far inside the 10 % limit, so t
 
 With the pump off, OUT leaks 31 nA at 0.90 V at ss_hot and 170 to 212 nA at fast MOS, 125 C and low supply (make crossings, schematic). In lock the loop cancels a leak with a longer UP pulse, so a leak acts as a small continuous sink beside the pulses, like the bench sink of the spur bench's ungated run at a far smaller current. That run at tt on the extracted pump (signoff sim of the spur bench) read 3003 uV of ripple from a 50.3 uA continuous sink and its pulse, and 1207 uV gated.
 
-Scaled to 212 nA, the ripple from the leak is 12.7 uV. Added in phase to the gated ripple it raises the reference spur by 0.09 dB. The extra UP charge is 2.1 fC a period, which moves the balance by 5.5 ps. Neither reaches a row, so we close the item on this estimate. It was not simulated at the crossing corner.
+Scaled by hand from those two figures to 212 nA, the ripple from the leak is 12.7 uV. Added in phase to the gated ripple it raises the reference spur by 0.09 dB. The extra UP charge is 2.1 fC a period, which moves the balance by 5.5 ps. Neither reaches a row, so we close the item on this estimate. It was not simulated at the crossing corner.
 
 ## Memory of the DN tail measured (attempt 1 of 3)
 
-The cp bench holds each UP width for two periods and measures the second, so the DN tail from the width before never lands in a measured period. Its deck was rerun by hand at tt and ss_hot on the extracted pump (run folders of `signoff sim signoff/cp.toml cp`) with the first period after each width step measured as well. The difference between the two periods is the charge that the earlier width leaves behind, and it is given below in percent of the charge of the 0.2075 ns step itself:
+The cp bench holds each UP width for two periods and measures the second, so the DN tail from the width before never lands in a measured period. Its deck was rerun by hand at tt and ss_hot on the extracted pump (run folders of `signoff sim signoff/cp.toml cp`) with the first period after each width step measured as well. The difference between the two periods is the charge that the earlier width leaves behind. A hand script (outside the repository) read both periods' charges from the two runs' logs and gives it below in percent of the charge of the 0.2075 ns step itself:
 
 | Corner | Level 0.30 V | Level 0.60 V | Level 0.90 V |
 |---|---|---|---|
@@ -127,6 +127,13 @@ The same difference with no width step (the first measured width) is 0.01 to 0.1
 
 When the oscillator cannot reach the channel, the detector gives long UP pulses every period and the sequencer keeps the loop closed through two relock attempts before it starts a new search, so OUT can sit at its upper rail for tens of microseconds. We measured where that rail lies and which devices it stresses, on the extracted pump at ff_cold (vcc 1.575 V, vdd 1.26 V, the cp bench's netlist, hand runs). A DC sweep of OUT with UP held on and the offset off gave 401 uA at 1.0 V, 180 uA at 1.50 V and zero at 1.574 V, so a railed loop takes OUT to VCC.
 
-At OUT = 1.57 V the operating point gives every 1.2 V device's gate-source, gate-drain and drain-source voltage. Only the NMOS halves of the three preset switches exceed 1.32 V: their gates sit at 0 V with OUT on one side, 1.57 V across the oxide. The DN and offset cascodes see 0.95 and 1.00 V drain to source (NCD at 0.63 V, NCO at 0.57 V), the PMOS halves of the presets 0.31 V, and every other device at most vdd.
+At OUT = 1.57 V a hand script (outside the repository) took every 1.2 V device's gate-source, gate-drain and drain-source voltage from ngspice's `print all` of the operating point and the extracted netlist's device lines. Only the NMOS halves of the three preset switches exceed 1.32 V: their gates sit at 0 V with OUT on one side, 1.57 V across the oxide. The DN and offset cascodes see 0.95 and 1.00 V drain to source (NCD at 0.63 V, NCO at 0.57 V), the PMOS halves of the presets 0.31 V, and every other device at most vdd.
 
 The item stays open. The next attempt is on the three preset NMOS devices: a thick-oxide device there needs a check of its on-resistance at vhi, or the sequencer must open the loop sooner once the count shows it railed.
+
+## cp bench run time and start-up drift
+
+The first cp bench ran each of the 27 width and level pairs in a transient of its own and measured the third period. It took 3 minutes at tt on the schematic and 7.3 minutes on the extracted pump (hand runs of `signoff sim signoff/cp.toml cp`).
+
+- Cause: 27 operating points and 27 start-ups, each 38 ns long, for 27 measured periods.
+- Fix: one transient a level, the widths changed between pulses by altering the sources. With five settling periods the tt figure read 1.45 % against 0.80 % from separate runs, because the bias lines were still drifting by about 1 fC a period when the sweep began. Eight settling periods read 0.62 %, and the bench takes 1.7 minutes on the schematic and 6.5 on the extracted pump at tt.

@@ -96,6 +96,6 @@ Nothing in the logic, benches or limits was changed, and the item stays open. Fo
 
 The lock detector strobe comes 3.4 to 3.9 ns after the reference edge, while a divider edge held 3 ns late could lock once the strobe is later than about 3.6 ns (doc/logic.rst, Lock detector). This attempt asked what it takes for the loop to hold such an error for the 64 clean comparisons that lock needs.
 
-A divider edge 3 ns late gives an UP pulse 1.5 ns longer than at the balance (1.47 ns at tt in the pump bench), which is about 590 fC a period more than the window's charge takes away with 383 uA of pump current. On the 146 pF of C1 that is 4 mV a period, or 0.43 MHz a period with 108 MHz/V, and the loop's 2 MHz bandwidth pulls the error in within a few hundred nanoseconds. To hold it for 640 ns, something must supply about 59 uA without pause, against the pump's largest off leakage of 0.21 uA (make crossings). No normal operation does that, so only a broken loop can lock this way.
+A divider edge 3 ns late gives an UP pulse 1.5 ns longer than at the balance, which is about 590 fC a period more than the window's charge takes away. The figures are from the whole CI run of commit 3d4eea8 at tt on the extracted pump (pump bench: balance 1.48 ns and 383 uA; model bench: 108 MHz/V), the 146 pF of C1 (doc/model.rst), and the pump's largest off leakage of 0.21 uA at a crossing corner (make crossings, schematic), and the arithmetic was done by hand. On C1 the extra charge is 4 mV a period, or 0.43 MHz a period, and the loop's 2 MHz bandwidth pulls the error in within a few hundred nanoseconds. To hold it for 640 ns, something must supply about 59 uA without pause. No normal operation does that, so only a broken loop can lock this way.
 
 The item stays open, because the logic bench can still lock on a held 3 ns error with the strobe at 3.89 ns and a broken pump of that kind is not ruled out. The next attempt is a strobe taken from ph90 through a shorter delay, whose spread over the corners fits the window.
