@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim rtl test loop-whole loop-lock crossings divider-range layout layout-plot clean
+.PHONY: all netlists cosim rtl test loop-whole loop-lock crossings divider-range layout layout-plot area clean
 
 all: netlists cosim rtl layout
 
@@ -47,12 +47,24 @@ divider-range: netlists
 	$(PYTHON) -m bench.divider --corner ff_cold --folder build/divider-range/ff_cold --counts-at 2.85 2.90
 
 # The charge pump's layout, drawn by a Magic script; every run redraws it.
+# The extraction that the benches simulate reads that GDS back and merges the parallel fingers.
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp.tcl </dev/null
 	@test -s build/layout/cp.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
+	$(PYTHON) layout/merge_parallel.py build/layout/cp_magic.spice build/layout/cp_extracted.spice
+
+# Block areas from the schematic netlists, the drawn pump at its layout's area
+area: netlists
+	$(PYTHON) layout/area_estimate.py --drawn cp=8425
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# The logic through the kit's stock OpenROAD flow, about 40 minutes on one core; not part of all.
+.PHONY: flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

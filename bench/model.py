@@ -577,6 +577,18 @@ class TankTuning:
         return float(1e9 / np.sqrt(inverse))
 
 
+def tuning_volts(presets, side, window=WINDOW_V):
+    """Control voltages on the chosen band at the corner and at each ramp end.
+
+    The corner takes both calibration presets, because a curve drawn through one of them
+    misses the other's count where the varactor bends. Its vmid point comes from the search.
+    """
+    low, middle, high = (float(v) for v in presets)
+    if not window[0] <= low < middle < high <= window[1] or side not in (low, high):
+        raise ModelBenchError("presets must rise inside the control window, with the side at vlo or vhi")
+    return sorted({window[0], low, high, window[1]}), sorted({window[0], side, middle, window[1]})
+
+
 def tuning_points(volts, hertz):
     """Points of a band's tuning, sorted, checked finite and rising."""
     volts = np.asarray(volts, dtype=float)
@@ -878,9 +890,9 @@ def _measure(runner, noises, CornerInputs, header, netlist, folder, text, vdd, v
 
     # TUNING ON THE CHOSEN BAND, HERE AND AT THE RAMP'S ENDS
     side = high_v if at_vmid[band] < CHANNEL_HZ else low_v
-    volts = sorted({WINDOW_V[0], side, WINDOW_V[1]})
+    volts, end_volts = tuning_volts((low_v, mid_v, high_v), side)
     tuning_jobs = {v: point(band, v) for v in volts}
-    end_jobs = {(temp, v): point(band, v, temp) for temp in ends for v in (*volts, mid_v)}
+    end_jobs = {(temp, v): point(band, v, temp) for temp in ends for v in end_volts}
     curves = {temp_c: {v: job.result()["frequency"] for v, job in tuning_jobs.items()}}
     curves[temp_c][mid_v] = at_vmid[band]
 

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import tempfile
 
 import numpy as np
 
@@ -20,6 +21,21 @@ def spiceinit():
     lines = ["set num_threads=1"]
     lines += [f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'" for name in OSDI]
     return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    """Write the start-up file once, by rename, because runs in other threads may share the folder.
+
+    A plain rewrite truncates the file, and an ngspice that starts at that moment loads no models.
+    """
+    target = pathlib.Path(folder) / ".spiceinit"
+    text = spiceinit()
+    if target.exists() and target.read_text() == text:
+        return
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".spiceinit.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, target)
 
 
 def header_for_hand_runs(corner="tt"):
@@ -52,7 +68,7 @@ def run(deck, folder, name, timeout=None):
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log_path = folder / f"{name}.log"

@@ -74,8 +74,8 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
        error, not from the flag.
      - Logic bench: open loop 0.4 % off and a standing 3 ns error must not lock. Row lock_typ.
      - covered by the logic bench (open loop 0.4 % off and a standing 3 ns error); lock_typ from
-       the phase error runs outside CI only (make loop-lock); open for a strobe later than about
-       3.6 ns (signoff/pending, strobe-window)
+       the phase error runs outside CI only (make loop-lock); open for the strobe at fast MOS
+       with slow passives (signoff/pending, strobe-window)
    * - R7
      - In standby the divider stops while ph0 runs, so up latches high, lol sets in every standby
        and the stale up dumps about 10 pC at exit.
@@ -225,11 +225,13 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
    * - D12
      - The largest legal UP pulse ends about 2.95 ns after the reference edge, after the ph90 strobe.
      - serious
-     - refdiv2 gives a strobe STB about 3.4 to 3.9 ns after the edge, dn is also sampled on up's
+     - refdiv2 gives a strobe STB about 3.2 to 3.7 ns after the edge, dn is also sampled on up's
        rising edge, and GATE is delayed to centre on the mean pulse.
-     - Logic bench (slow PFD, strobe at 3.25 and 4 ns); pump bench prints latency and reset; spur
-       bench gating_gain.
-     - covered; open for the strobe's late end (strobe-window in signoff/pending)
+     - Logic bench (slow PFD, strobe at 3.42 and 3.67 ns; a standing 3 ns late error with the
+       slow and the fast PFD at their strobe times); pump bench prints latency and reset; spur
+       bench gating_gain and the strobe's delay.
+     - covered at tt, ss_hot and ff_cold; open at fast MOS with slow passives (strobe-window in
+       signoff/pending)
    * - D13
      - The UP source had no cascode, so the operating point moved 0.3 ns over vctrl.
      - serious

@@ -62,7 +62,7 @@ is declared as two Verilog ports, bits 37:32 and 31:0, because the Icarus shim o
      - comparison clock
    * - 26
      - stb
-     - lock detector strobe, 3.25 to 4 ns after the compared reference edge
+     - lock detector strobe, about 3.2 to 3.7 ns after the compared reference edge
    * - 25, 24
      - up, dn
      - PFD outputs
@@ -259,12 +259,15 @@ Lock detector
      - whenever the PFD is held, in the offset settling time and in standby, with the history
        cleared
 
-The strobe must come at least 0.3 ns after the largest legal up pulse ends at the slow corner
-(2.95 ns). A standing divider edge 3 ns late ends its up pulse 3.62 ns after the reference edge
-at typical PFD timing, and neither the offset rules nor the count can see it, so the strobe must
-come before that to keep such a loop from locking. With the strobe at 4 ns, a hand run of the
-logic bench locked on a standing 3 ns error. The strobe therefore has a window of about 3.25 to
-3.6 ns, and less at a corner with a faster PFD.
+The strobe must come at least 0.3 ns after the largest legal up pulse ends. A standing divider
+edge 3 ns late ends its up pulse 3 ns plus the PFD's delay after the reference edge, and neither
+the offset rules nor the count can see it, so the strobe must come before that to keep such a
+loop from locking. With the strobe at 4 ns, a hand run of the logic bench locked on a standing
+3 ns error. Both ends of the window move with the PFD. From the spur bench's balance and pulse
+ends the window is 3.22 to 3.61 ns at tt, 3.50 to 3.85 ns at ss_hot and 3.00 to 3.45 ns at
+ff_cold, and refdiv2's strobe comes at 3.42, 3.67 and 3.22 ns (refdiv2 notes, Lock strobe from
+ph90). The logic bench takes the strobe at 3.42 ns with the typical PFD, at 3.67 ns with the slow
+one and at 3.22 ns with the fast one.
 
 Standby
 -------
@@ -467,7 +470,7 @@ starts or stops. Each case starts from a random phase, and the seed is fixed.
    * - target between bands and near a band edge
      - the same
      - R1, R2
-   * - slow PFD (0.40 ns latency, 0.47 ns reset), strobe at 3.25 and 4 ns
+   * - slow PFD (0.40 ns latency, 0.47 ns reset), strobe at 3.42 and 3.67 ns
      - lock held, no lol
      - D12
    * - curved tuning, crossing 0.12 V above and below vmid, and an S-shaped tuning
@@ -493,6 +496,10 @@ starts or stops. Each case starts from a random phase, and the seed is fixed.
    * - standing error 3 ns late and early
      - no lock
      - R6
+   * - standing error 3 ns late with the slow PFD and the strobe at 3.67 ns, and with the fast
+       PFD (0.205 ns latency, 0.24 ns reset) and the strobe at 3.22 ns
+     - no lock
+     - R6, D12
    * - divider edge 0.5 ns early after offset enable
      - lock held at 0.5, 2.0 and 1.25 ns, lost within 100 periods at -0.5 ns
      - D23

@@ -24,10 +24,12 @@ H = G / (1 + G). ``bw_mhz`` is the first frequency where \|H\| falls 3 dB, and `
 the maximum of \|H\| in dB.
 
 I\ :sub:`cp` is the calibrated current. The model repeats the logic's calibration: three
-8192-period counts at vmid and vmid +-0.15 V on the measured tuning curve, the slope where the
-parabola through them meets the window count, and the trim table of ``rtl/sikor_trim.sv``, which
-keeps I\ :sub:`cp` K\ :sub:`vco` / N near that of code 8 at 100 MHz/V. The pump figures are measured
-at ``trim_code`` and scaled by (12 + code) / (12 + trim_code).
+8192-period counts at vlo, vmid and vhi (0.375, 0.5 and 0.625 of vdd) on the measured tuning
+curve, the slope where the parabola through them meets the window count, and the trim table of
+``rtl/sikor_trim.sv``, which keeps I\ :sub:`cp` K\ :sub:`vco` / N near that of code 8 at
+100 MHz/V. The pump figures are measured at ``trim_code`` and scaled by (12 + code) /
+(12 + trim_code). The model bench simulates the chosen band at vlo, vmid and vhi at the corner's
+temperature, so each count comes from a simulated point and not from a curve drawn between others.
 
 ``bw_mhz`` and ``peaking_db`` are the worst over the corner's own temperature and, when
 ``tuning_at`` and ``icp_at`` are given, -40 and 125 C with band and trim fixed. At the ends the

@@ -9,7 +9,7 @@ module sikor_lockdet #(
 ) (
   input  logic ph0,
   input  logic rst_n,
-  input  logic stb,                          // about 3.25 to 4 ns after the reference edge
+  input  logic stb,                          // about 3.2 to 3.7 ns after the reference edge
   input  logic up,
   input  logic dn,
   input  logic hold_pfd,
@@ -24,7 +24,7 @@ module sikor_lockdet #(
 
   // EARLY DIVIDER EDGE
   // With the offset on, a legal divider edge comes at least 0.42 ns after the reference
-  // edge, so dn must be low when up rises. A strobe at 3.25 ns or later cannot see this
+  // edge, so dn must be low when up rises. A strobe at 3.2 ns or later cannot see this
   // dn pulse, because it has ended by then.
   logic dn_early;
 

@@ -84,7 +84,7 @@ module tb_logic;
 
   // PLANT SETTINGS
   bit  reference_on = 1'b1;
-  real pfd_latency = 290.0, pfd_reset = 330.0, strobe_delay = 3250.0;   // ps
+  real pfd_latency = 290.0, pfd_reset = 330.0, strobe_delay = 3420.0;   // ps
   real band_hz [16];
   // Gain 100 MHz/V at vmid and at 0.3 V, falling to 70 MHz/V at 0.9 V.
   real shift_hz = 0.0, gain_scale = 1.0, bend_linear = -0.5, bend_quadratic = -1.67;
@@ -1007,7 +1007,7 @@ module tb_logic;
     for (int s = 0; s < 8; s++) reset_seen[s] = 1'b0;
 
     if (!$value$plusargs("first=%d", first_case)) first_case = 1;
-    if (!$value$plusargs("last=%d", last_case)) last_case = 26;
+    if (!$value$plusargs("last=%d", last_case)) last_case = 28;
 
     // target on a band and between bands, random gain and start phase
     if (selected(1)) case_band("on a band, tt PFD",          1365, 7, 0.0,  uniform(0.7, 1.3), 5);
@@ -1015,11 +1015,11 @@ module tb_logic;
     pfd_latency = 400.0;
     pfd_reset = 470.0;
     if (selected(3)) case_band("between bands, slow PFD",    500,  6, 0.5,  uniform(0.7, 1.3), -1);
-    strobe_delay = 4000.0;
-    if (selected(4)) case_band("between bands, strobe 4 ns", 2600, 9, 0.45, 1.3, -1);
+    strobe_delay = 3670.0;
+    if (selected(4)) case_band("between bands, strobe 3.67 ns", 2600, 9, 0.45, 1.3, -1);
     pfd_latency = 290.0;
     pfd_reset = 330.0;
-    strobe_delay = 3250.0;
+    strobe_delay = 3420.0;
     if (selected(5)) case_band("near a band edge",           4095, 9, 0.6,  uniform(0.7, 1.3), -1);
 
     // curved tuning, crossing above and below vmid
@@ -1043,6 +1043,20 @@ module tb_logic;
     if (selected(15)) case_open("standing error 3 ns early", 0,     0.0,   -3000.0, 45.0, 4);
     if (selected(16)) case_early_edge();
 
+    // The strobe follows the PFD only through refdiv2's own delay, so a standing late
+    // error is tried with the slow and the fast PFD at their own strobe times.
+    pfd_latency = 400.0;
+    pfd_reset = 470.0;
+    strobe_delay = 3670.0;
+    if (selected(27)) case_open("standing error 3 ns late, slow PFD", 0, 0.0, 3000.0, 30.0, -1);
+    pfd_latency = 205.0;
+    pfd_reset = 240.0;
+    strobe_delay = 3220.0;
+    if (selected(28)) case_open("standing error 3 ns late, fast PFD", 0, 0.0, 3000.0, 30.0, -1);
+    pfd_latency = 290.0;
+    pfd_reset = 330.0;
+    strobe_delay = 3420.0;
+
     // standby, channel change, range
     if (selected(17)) case_standby("standby cycle", 1365, -1);
     if (selected(18)) case_standby("standby reset", 1365, 7);
@@ -1065,7 +1079,7 @@ module tb_logic;
       end_case();
     end
 
-    if (first_case == 1 && last_case == 26) begin
+    if (first_case == 1 && last_case == 28) begin
       case_name = "reset coverage";
       case_failed = 0;
       for (int s = 0; s < 8; s++) check(reset_seen[s], $sformatf("a reset was taken in state %0d", s));

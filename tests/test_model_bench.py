@@ -389,6 +389,22 @@ def test_presets_checked_against_the_ladder():
         model.check_presets([0.4725, 0.63], 1.26)
 
 
+def test_corner_takes_both_presets_and_the_ends_one():
+    corner, end = model.tuning_volts((0.4725, 0.63, 0.7875), 0.4725)
+    assert corner == [0.3, 0.4725, 0.7875, 0.9]
+    assert end == [0.3, 0.4725, 0.63, 0.9]
+    corner, end = model.tuning_volts((0.45, 0.6, 0.75), 0.75)
+    assert corner == [0.3, 0.45, 0.75, 0.9]
+    assert end == [0.3, 0.6, 0.75, 0.9]
+
+
+@pytest.mark.parametrize("presets, side", [((0.75, 0.6, 0.45), 0.45), ((0.45, 0.6, 0.75), 0.6),
+                                           ((0.25, 0.6, 0.75), 0.75), ((0.45, np.nan, 0.75), 0.45)])
+def test_tuning_volts_rejects_garbled_presets(presets, side):
+    with pytest.raises(ModelBenchError):
+        model.tuning_volts(presets, side)
+
+
 def test_channel_voltage_out_of_reach_or_falling():
     volts = [0.3, 0.6, 0.9]
     with pytest.raises(ModelBenchError):

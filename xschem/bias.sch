@@ -7,30 +7,34 @@ E {}
 T {MOS junction areas are left at 0, so the PDK subcircuit computes them from w and ng.} 40 -200 0 0 0.25 0.25 {}
 T {C40 to C47 are wire loads.} 40 -170 0 0 0.25 0.25 {}
 T {CORE AND START-UP} 40 -120 0 0 0.4 0.4 {}
-T {weak pull-up, start-up sense} 400 -30 0 0 0.2 0.2 {}
+T {weak pull-up, start-up sense: L 16 um keeps it well under M21 at ff -40 C, where M23 otherwise leaks into PG} 400 -30 0 0 0.2 0.2 {}
 T {mirror gate filter} 860 -30 0 0 0.2 0.2 {}
 T {off: mirrors held off} 1020 -30 0 0 0.2 0.2 {}
 T {PMOS diode, L 2 um for mirror accuracy} 1240 -30 0 0 0.2 0.2 {}
-T {half of Ip pulls SX low once running} 400 540 0 0 0.2 0.2 {}
+T {M21 sinks up to Ip and pulls SX low once running} 400 540 0 0 0.2 0.2 {}
 T {start-up kick into the PMOS diode} 980 540 0 0 0.2 0.2 {}
-T {M1: PTAT core diode, weak to moderate inversion} 1440 540 0 0 0.2 0.2 {}
+T {M1: PTAT core diode, weak to moderate inversion, 5 um fingers hold NG up when hot} 1440 540 0 0 0.2 0.2 {}
 T {M2: K = 8, R1 carries the gate-source difference, about 80 mV at 25 C} 1200 560 0 0 0.2 0.2 {}
-T {R1: 12 kohm, Ip about 6.5 uA, proportional to T / R} 1200 580 0 0 0.2 0.2 {}
+T {R1: 12 kohm, Ip about 7 uA, proportional to T / R} 1200 580 0 0 0.2 0.2 {}
 T {CTAT SUM AND OUTPUT MIRRORS} 40 620 0 0 0.4 0.4 {}
 T {Ip into M6} 260 670 0 0 0.2 0.2 {}
 T {sum diode, 25 uA} 560 670 0 0 0.2 0.2 {}
-T {100 uA from the core, PTAT: the coil loses Q when hot} 1160 670 0 0 0.2 0.2 {}
+T {100 uA from the core, PTAT: the coil loses Q when hot. M10 feeds VBVAR and M33 passes it on to IB_VCO.} 1160 670 0 0 0.2 0.2 {}
 T {50 uA each, I R of rppd flat} 1560 670 0 0 0.2 0.2 {}
 T {M6: its VGS at Ip falls by about 0.7 mV/K} 220 1240 0 0 0.2 0.2 {}
 T {M7: follower closes the loop, B stays 0.7 V below VDD at tt -40 C} 560 1240 0 0 0.2 0.2 {}
-T {R7: 15 kohm, the CTAT half of the sum} 560 1260 0 0 0.2 0.2 {}
-T {M8: PTAT half, 1.5 Ip, the sum times R is flat over temperature} 780 1280 0 0 0.2 0.2 {}
+T {R7: 15.1 kohm, the CTAT half of the sum} 560 1260 0 0 0.2 0.2 {}
+T {M8: PTAT half, finger width set at tt so that the sum times R is flat over temperature} 780 1280 0 0 0.2 0.2 {}
 T {VARACTOR BIAS AND LADDER} 40 1320 0 0 0.4 0.4 {}
-T {50 uA of the sum: a flat 0.12 V offset} 260 1375 0 0 0.2 0.2 {}
-T {R30: 2.3 kohm like R36, so VBVAR = VMID + VGS + R30 I(M15), 0.97 V at tt 25 C} 580 1375 0 0 0.2 0.2 {}
+T {5 uA of the sum: a flat offset} 260 1375 0 0 0.2 0.2 {}
+T {R30: 23 kohm like R36, so VX = VMID + VGS + R30 I(M15) less a PTAT drop, at a tenth of the current} 580 1375 0 0 0.2 0.2 {}
 T {ladder switch} 1560 1375 0 0 0.2 0.2 {}
 T {ladder 24 units of 650 ohm: VLO 9, VMID 12, VHI 15} 1660 1560 0 0 0.2 0.2 {}
 T {M30: threshold replica at the varactor's L, weak inversion, about -0.56 mV/K} 440 2020 0 0 0.2 0.2 {}
+T {M32 shifts VX down and M33 shifts it back up at nearly the same current density, so VBVAR follows VX with under 1 kohm of source resistance. M33 runs on IB_VCO and costs no supply current. L 0.5 um keeps their gate capacitance small.} 700 2060 0 0 0.2 0.2 {}
+T {M36: PTAT sink, steepens VX to the varactor's slope} 980 1700 0 0 0.2 0.2 {}
+T {C2 holds M33's gate, so VBVAR stays resistive up to 100 MHz. A larger C2 delays VBVAR at enable.} 700 1680 0 0 0.2 0.2 {}
+T {off: VBVAR and VY at VDD} 1160 1560 0 0 0.2 0.2 {}
 N 80 220 180 220 {lab=EN}
 N 180 170 180 220 {lab=EN}
 N 180 220 180 270 {lab=EN}
@@ -192,8 +196,7 @@ N 960 930 960 1220 {lab=VSS}
 N 1220 700 1220 750 {lab=VDD}
 N 1220 780 1240 780 {lab=VDD}
 N 1240 700 1240 780 {lab=VDD}
-N 1220 810 1220 860 {lab=IB_VCO}
-N 1220 860 1260 860 {lab=IB_VCO}
+N 1220 810 1220 840 {lab=VBVAR}
 N 1420 700 1420 750 {lab=VDD}
 N 1420 780 1440 780 {lab=VDD}
 N 1440 700 1440 780 {lab=VDD}
@@ -250,9 +253,8 @@ N 420 1660 540 1660 {lab=VS}
 N 420 1660 420 1690 {lab=VS}
 N 420 1750 420 2000 {lab=VSS}
 N 540 1400 540 1450 {lab=VDD}
-N 540 1510 540 1540 {lab=VBVAR}
-N 540 1540 540 1570 {lab=VBVAR}
-N 540 1540 700 1540 {lab=VBVAR}
+N 540 1510 540 1530 {lab=VX}
+N 540 1550 540 1570 {lab=VY}
 N 540 1600 560 1600 {lab=VSS}
 N 560 1600 560 2000 {lab=VSS}
 N 540 1630 540 1660 {lab=VS}
@@ -276,12 +278,41 @@ N 1600 1960 1600 2000 {lab=VSS}
 N 260 1400 320 1400 {lab=VDD}
 N 320 1400 340 1400 {lab=VDD}
 N 340 1400 540 1400 {lab=VDD}
-N 540 1400 1600 1400 {lab=VDD}
+N 540 1400 1200 1400 {lab=VDD}
+N 1200 1400 1220 1400 {lab=VDD}
+N 1220 1400 1320 1400 {lab=VDD}
+N 1320 1400 1340 1400 {lab=VDD}
+N 1340 1400 1600 1400 {lab=VDD}
 N 1600 1400 1620 1400 {lab=VDD}
 N 380 2000 420 2000 {lab=VSS}
 N 420 2000 540 2000 {lab=VSS}
 N 540 2000 560 2000 {lab=VSS}
-N 560 2000 1600 2000 {lab=VSS}
+N 560 2000 900 2000 {lab=VSS}
+N 900 2000 1060 2000 {lab=VSS}
+N 900 1650 900 2000 {lab=VSS}
+N 920 1450 940 1450 {lab=VX}
+N 940 1450 940 1480 {lab=VX}
+N 920 1480 940 1480 {lab=VX}
+N 920 1430 920 1450 {lab=VX}
+N 880 1480 880 1540 {lab=VY}
+N 880 1540 920 1540 {lab=VY}
+N 920 1510 920 1540 {lab=VY}
+N 1060 1450 1080 1450 {lab=VBVAR}
+N 1080 1450 1080 1480 {lab=VBVAR}
+N 1060 1480 1080 1480 {lab=VBVAR}
+N 1060 1430 1060 1450 {lab=VBVAR}
+N 1060 1510 1060 1540 {lab=IB_VCO}
+N 1200 1400 1200 1450 {lab=VDD}
+N 1200 1480 1220 1480 {lab=VDD}
+N 1220 1400 1220 1480 {lab=VDD}
+N 1320 1400 1320 1450 {lab=VDD}
+N 1320 1480 1340 1480 {lab=VDD}
+N 1340 1400 1340 1480 {lab=VDD}
+N 1060 1650 1060 2000 {lab=VSS}
+N 1060 1620 1080 1620 {lab=VSS}
+N 1080 1620 1080 2000 {lab=VSS}
+N 1060 2000 1080 2000 {lab=VSS}
+N 1080 2000 1600 2000 {lab=VSS}
 C {ipin.sym} 80 220 0 0 {name=p1 lab=EN}
 C {opin.sym} 1260 860 0 0 {name=p2 lab=IB_VCO}
 C {opin.sym} 1460 860 0 0 {name=p3 lab=IB_BUF}
@@ -297,7 +328,7 @@ C {iopin.sym} 160 520 0 1 {name=p12 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 170 0 0 {name=M28P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 270 0 0 {name=M28N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 290 220 0 0 {name=l1 sig_type=std_logic lab=ENB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=M20 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=M20 l=16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=M21 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 260 0 0 {name=l2 sig_type=std_logic lab=NG}
 C {lab_wire.sym} 540 170 0 0 {name=l3 sig_type=std_logic lab=SX}
@@ -312,8 +343,8 @@ C {sg13g2_pr/cap_cmim.sym} 920 80 2 1 {name=C1 model=cap_cmim w=10u l=10u m=1 sp
 C {sg13g2_pr/cap_cpara.sym} 1180 200 0 0 {name=C41 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 0 1 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 80 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 1 {name=M2 l=1u w=10u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=M1 l=1u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 1 {name=M2 l=1u w=5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=M1 l=1u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1280 420 0 0 {name=R1 w=1u l=46.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1330 300 0 0 {name=l7 sig_type=std_logic lab=RS}
 C {sg13g2_pr/cap_cpara.sym} 1380 330 0 0 {name=C42 model=cparasitic C=1f spiceprefix=X}
@@ -332,14 +363,14 @@ C {lab_wire.sym} 420 980 0 0 {name=l13 sig_type=std_logic lab=A}
 C {sg13g2_pr/cap_cpara.sym} 480 1040 0 0 {name=C44 model=cparasitic C=1f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=M9 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 920 0 0 {name=M7 l=1u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 620 1040 0 0 {name=R7 w=1u l=57.61u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 1040 0 0 {name=R7 w=1u l=58.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 720 840 0 0 {name=l14 sig_type=std_logic lab=SG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 780 0 0 {name=l15 sig_type=std_logic lab=EN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 920 0 0 {name=M8 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 920 0 0 {name=M8 l=1u w=4.92u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 920 0 0 {name=l16 sig_type=std_logic lab=NG}
 C {sg13g2_pr/cap_cpara.sym} 960 900 0 0 {name=C46 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=M10 l=2u w=8.2u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=M10 l=2u w=7.85u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 780 0 0 {name=l17 sig_type=std_logic lab=PG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 780 0 0 {name=M11 l=2u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 780 0 0 {name=l18 sig_type=std_logic lab=SG}
@@ -351,14 +382,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=M14 l=2u w=8u ng=1 m=2 model=s
 C {lab_pin.sym} 1980 780 0 0 {name=l21 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 260 700 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1220 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1480 0 0 {name=M15 l=2u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1480 0 0 {name=M15 l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1480 0 0 {name=l24 sig_type=std_logic lab=SG}
 C {lab_wire.sym} 370 1660 0 0 {name=l25 sig_type=std_logic lab=VS}
 C {sg13g2_pr/cap_cpara.sym} 420 1720 0 0 {name=C47 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 540 1480 0 0 {name=R30 w=1u l=8.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=M30 l=1u w=10u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 540 1480 0 0 {name=R30 w=1u l=88.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=M30 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1600 0 0 {name=l26 sig_type=std_logic lab=VMID}
-C {sg13g2_pr/rppd.sym} 540 1720 0 0 {name=R36 w=1u l=8.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 540 1720 0 0 {name=R36 w=1u l=88.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1480 0 0 {name=M31 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 1480 0 0 {name=l27 sig_type=std_logic lab=ENB}
 C {sg13g2_pr/rppd.sym} 1600 1570 0 1 {name=R31 w=0.5u l=4.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -370,3 +401,24 @@ C {sg13g2_pr/rppd.sym} 1600 1840 0 1 {name=R34 w=0.5u l=3.48u model=rppd body=VS
 C {sg13g2_pr/rppd.sym} 1600 1930 0 1 {name=R35 w=0.5u l=10.98u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1400 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 2000 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 840 0 0 {name=l32 sig_type=std_logic lab=VBVAR}
+C {lab_pin.sym} 540 1530 0 0 {name=l33 sig_type=std_logic lab=VX}
+C {lab_pin.sym} 540 1550 0 0 {name=l34 sig_type=std_logic lab=VY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1480 0 0 {name=M32 l=0.5u w=10u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1430 0 0 {name=l35 sig_type=std_logic lab=VX}
+C {lab_wire.sym} 900 1540 0 0 {name=l36 sig_type=std_logic lab=VY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1480 0 0 {name=M33 l=0.5u w=10u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1480 0 0 {name=l37 sig_type=std_logic lab=VY}
+C {lab_pin.sym} 1060 1430 0 0 {name=l38 sig_type=std_logic lab=VBVAR}
+C {lab_pin.sym} 1060 1540 0 0 {name=l39 sig_type=std_logic lab=IB_VCO}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1480 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 1480 0 0 {name=l40 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1200 1510 0 0 {name=l41 sig_type=std_logic lab=VY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1480 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1480 0 0 {name=l42 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1320 1510 0 0 {name=l43 sig_type=std_logic lab=VBVAR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1620 0 0 {name=M36 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1620 0 0 {name=l44 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 1060 1590 0 0 {name=l45 sig_type=std_logic lab=VY}
+C {sg13g2_pr/cap_cmim.sym} 900 1620 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1590 0 0 {name=l46 sig_type=std_logic lab=VY}

@@ -28,6 +28,7 @@ C {iopin.sym} 3300 680 0 0 {name=p21 lab=VSS}
 T {MOS junction areas (as, ad, ps, pd) are left at 0, so the PDK model computes them from w and ng.} 0 -420 0 0 0.25 0.25 {}
 T {Icp = 20 uA x (12 + T3..T0): 400 uA at code 8, 20 uA (5 %) per LSB.} 0 -390 0 0 0.25 0.25 {}
 T {Largest stress on a 1.2 V device at ff_cold (VCC 1.575 V, OUT 0.30 to 0.90 V): 1.07 V on MPUC, 1.29 V on the logic while it switches.} 0 -360 0 0 0.25 0.25 {}
+T {With OUT at VCC (a railed loop) NPRE holds the preset NMOS halves to 1.18 V at ff_cold and 1.24 V at ss_hot.} 0 -330 0 0 0.25 0.25 {}
 N 220 0 3300 0 {}
 N 120 680 3300 680 {}
 T {BIAS DECOUPLING} 120 -220 0 0 0.4 0.4 {}
@@ -533,8 +534,8 @@ N 1940 1100 1940 1420 {}
 N 1920 1030 2000 1030 {}
 C {lab_pin.sym} 2000 1030 2 0 {name=l64 sig_type=std_logic lab=GOFF}
 T {PRESET SWITCHES} 2140 820 0 0 0.4 0.4 {}
-T {MNSPLO, MPSPLO and the other two pairs: 1.4 to 3.2 kohm at tt,
-up to 5.5 kohm at ss_hot, long L for low leakage} 2440 1440 0 0 0.2 0.2 {}
+T {MNSPLO, MPSPLO and the other two pairs: 1.5 to 4.2 kohm at tt,
+up to 5.7 kohm at ss_hot (vlo, vmid, vhi), long L for low leakage} 2440 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 960 0 0 {name=MPIPLO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1100 0 0 {name=MNIPLO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2140 1030 2200 1030 {}
@@ -562,10 +563,10 @@ C {lab_pin.sym} 2470 1100 0 0 {name=l67 sig_type=std_logic lab=PLO}
 N 2540 1130 2540 1230 {}
 N 2440 1180 2540 1180 {}
 N 2540 1070 2540 1050 {}
-N 2540 1050 2660 1050 {}
+C {lab_pin.sym} 2540 1050 0 0 {name=l83 sig_type=std_logic lab=NPRE}
 N 2540 1290 2540 1310 {}
 N 2540 1310 2660 1310 {}
-N 2660 1050 2660 1310 {}
+N 2660 1180 2660 1310 {}
 C {lab_pin.sym} 2660 1180 2 0 {name=l68 sig_type=std_logic lab=OUT}
 N 2540 1100 2600 1100 {}
 C {lab_pin.sym} 2600 1100 2 0 {name=l69 sig_type=std_logic lab=VSS}
@@ -598,10 +599,10 @@ C {lab_pin.sym} 3130 1100 0 0 {name=l73 sig_type=std_logic lab=PMID}
 N 3200 1130 3200 1230 {}
 N 3100 1180 3200 1180 {}
 N 3200 1070 3200 1050 {}
-N 3200 1050 3320 1050 {}
+C {lab_pin.sym} 3200 1050 0 0 {name=l84 sig_type=std_logic lab=NPRE}
 N 3200 1290 3200 1310 {}
 N 3200 1310 3320 1310 {}
-N 3320 1050 3320 1310 {}
+N 3320 1180 3320 1310 {}
 C {lab_pin.sym} 3320 1180 2 0 {name=l74 sig_type=std_logic lab=OUT}
 N 3200 1100 3260 1100 {}
 C {lab_pin.sym} 3260 1100 2 0 {name=l75 sig_type=std_logic lab=VSS}
@@ -634,12 +635,24 @@ C {lab_pin.sym} 3790 1100 0 0 {name=l79 sig_type=std_logic lab=PHI}
 N 3860 1130 3860 1230 {}
 N 3760 1180 3860 1180 {}
 N 3860 1070 3860 1050 {}
-N 3860 1050 3980 1050 {}
+C {lab_pin.sym} 3860 1050 0 0 {name=l85 sig_type=std_logic lab=NPRE}
 N 3860 1290 3860 1310 {}
 N 3860 1310 3980 1310 {}
-N 3980 1050 3980 1310 {}
+N 3980 1180 3980 1310 {}
 C {lab_pin.sym} 3980 1180 2 0 {name=l80 sig_type=std_logic lab=OUT}
 N 3860 1100 3920 1100 {}
 C {lab_pin.sym} 3920 1100 2 0 {name=l81 sig_type=std_logic lab=VSS}
 N 3860 1260 3920 1260 {}
 C {lab_pin.sym} 3920 1260 2 0 {name=l82 sig_type=std_logic lab=VDD}
+T {MNSPC: shared cascode of the NMOS halves, gate at VDD.
+A railed loop takes OUT to VCC, and NPRE then stops
+near VDD, so no preset gate sees OUT across its oxide.} 4120 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1100 0 0 {name=MNSPC l=0.25u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 4150 1100 4180 1100 {}
+C {lab_pin.sym} 4150 1100 0 0 {name=l86 sig_type=std_logic lab=VDD}
+N 4220 1070 4220 1040 {}
+C {lab_pin.sym} 4220 1040 2 0 {name=l87 sig_type=std_logic lab=OUT}
+N 4220 1130 4220 1160 {}
+C {lab_pin.sym} 4220 1160 2 0 {name=l88 sig_type=std_logic lab=NPRE}
+N 4220 1100 4280 1100 {}
+C {lab_pin.sym} 4280 1100 2 0 {name=l89 sig_type=std_logic lab=VSS}

@@ -39,11 +39,11 @@ T {trip point a little under vdd/2, which widens the window back to half a perio
 T {buffer: pump offset logic and 20 fF of wire} 1960 2180 0 0 0.2 0.2 {}
 T {STROBE} 80 2300 0 0 0.4 0.4 {}
 T {PH90 through an RC and two inverters. STB rises about
-1.1 ns after PH90, 3.6 ns after PH0, so the lock detector
-samples after the longest legal UP pulse at ss_hot and
-before 4 ns at every corner.} 80 2340 0 0 0.25 0.25 {}
+0.9 ns after PH90 (3.4 ns after PH0 at tt). Both ends of its
+window move with the PFD's DN latency and reset, so the
+delay is set to the window's centre at each corner.} 80 2340 0 0 0.25 0.25 {}
 T {delay: 20 k} 615 2436 0 0 0.2 0.2 {}
-T {delay: 46 fF} 680 2700 0 0 0.2 0.2 {}
+T {delay: 35 fF} 680 2700 0 0 0.2 0.2 {}
 T {lock detector clock} 1240 2700 0 0 0.2 0.2 {}
 N 240 -460 320 -460 {lab=VDD}
 N 320 -460 340 -460 {lab=VDD}
@@ -757,7 +757,7 @@ C {lab_pin.sym} 1640 1900 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 2120 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 2330 0 0 {name=l80 sig_type=std_logic lab=PH90}
 C {sg13g2_pr/rppd.sym} 600 2390 0 0 {name=R3 w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 700 2630 0 0 {name=C5 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2630 0 0 {name=C5 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 650 2570 0 0 {name=l81 sig_type=std_logic lab=SD}
 C {sg13g2_pr/cap_cpara.sym} 840 2630 0 0 {name=CW23 model=cparasitic C=1f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2520 0 0 {name=M56 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Junction areas (as, ad, ps, pd) are left at 0, so the PDK model computes them from w and ng.} 20 -620 0 0 0.25 0.25 {}
-T {Four clock buffers delay the sampling edge by about 130 ps at tt. The modulus output changes one latch delay
+T {Four clock buffers delay the sampling edge by about 140 ps at tt. The modulus output changes one latch delay
 after the falling clock edge, and this delay puts it midway between setup and hold.} 20 -580 0 0 0.25 0.25 {}
 T {CLOCK INPUT} 20 -460 0 0 0.4 0.4 {}
 T {CLOCK BUFFERS} 560 -460 0 0 0.4 0.4 {}
@@ -210,15 +210,16 @@ N 2730 0 2600 0 {}
 N 2730 0 2730 140 {}
 C {sg13g2_pr/cap_cpara.sym} 2730 170 0 0 {name=CCKN_B3 model=cparasitic C=2f spiceprefix=X}
 
-C {sg13g2_pr/rppd.sym} 2380 -190 0 0 {name=RB4N w=1e-6 l=7.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2560 -190 0 0 {name=RB4P w=1e-6 l=7.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2380 -190 0 0 {name=RB4N w=1e-6 l=10.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 -190 0 0 {name=RB4P w=1e-6 l=10.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2380 -220 2560 -220 {}
 C {lab_pin.sym} 2380 -220 0 0 {name=l29 sig_type=std_logic lab=VDD}
 T {same pair as the
 first buffer} 2410 -120 0 0 0.2 0.2 {}
-T {about 2 kohm,
-0.4 V swing
-at 0.2 mA} 2410 -70 0 0 0.2 0.2 {}
+T {about 3 kohm, 0.6 V swing
+at 0.2 mA: the latch clock
+pairs then switch fully at
+ff, 125 C and 1.14 V} 2410 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 0 0 0 {name=MB4P l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 0 0 1 {name=MB4N l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 1 {name=l30 sig_type=std_logic lab=VSS}
@@ -332,8 +333,9 @@ C {sg13g2_pr/rppd.sym} 1420 530 0 1 {name=RMASTERP w=1e-6 l=7.2e-6 model=rppd bo
 T {rppd 1u x 7.2u, about 2 kohm: 0.4 V swing at 0.2 mA} 840 472 0 0 0.2 0.2 {}
 N 820 500 1420 500 {}
 C {lab_pin.sym} 820 500 0 0 {name=l43 sig_type=std_logic lab=VDD}
-T {hold pair: loop gain
-above 1 at ss_hot} 1050 515 0 0 0.2 0.2 {}
+T {hold pair: loop gain above 1
+at ss_hot, and 6 um so that a late
+sample regenerates at ff and 125 C} 1050 515 0 0 0.2 0.2 {}
 N 820 560 820 580 {}
 N 820 580 820 600 {}
 N 820 600 820 670 {}
@@ -353,8 +355,8 @@ N 1200 700 1140 700 {}
 N 1140 700 1140 630 {}
 N 1140 630 1000 630 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MMASTERDP l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 700 0 1 {name=MMASTERHP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 700 0 0 {name=MMASTERHN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 700 0 1 {name=MMASTERHP l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 700 0 0 {name=MMASTERHN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 700 0 1 {name=MMASTERDN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 700 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 700 0 0 {name=l45 sig_type=std_logic lab=VSS}

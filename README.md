@@ -92,10 +92,14 @@ schematic, extraction of capacitance, and the cp bench (`bench/cp.sp`), which dr
 DNB and GATE through kit inverters, holds OUT at 0.30, 0.60 and 0.90 V with the offset gated, and
 takes the spread of the eight slopes of pumped charge across UP widths of 0.42 to 2.08 ns. In
 `signoff/sikor.toml` cp has its layout, so the pump, spur, loop and model benches simulate the
-extracted pump, and its schematic no longer carries estimated wire loads. Each finger is a device
-of its own in the extracted netlist (204 devices against 70 in the schematic), so the cp bench
-takes 6.5 minutes at tt against 1.7 on the schematic (hand runs alone on one core), and the pump
-bench about twice as long as before (Run time).
+extracted pump, and its schematic no longer carries estimated wire loads. The netlist that they
+simulate is the project's own extraction (`extracted` in both configurations): `make layout` reads
+the drawn GDS back into Magic, extracts capacitance, and `layout/merge_parallel.py` folds each
+device's fingers into one device with m fingers, drops shorted dummies, and gives a finger whose
+drain and source are one net the smaller of its two junction areas (doc/failures/layout.md).
+signoff matches that netlist against the schematic before any bench uses it. signoff's own
+extraction keeps every finger (204 devices against 70), and the pump bench took twice as long on
+it (Run time).
 
 | Figure | tt | ss_hot | ff_cold | Run, netlist |
 |---|---|---|---|---|
@@ -124,10 +128,12 @@ The benches that hold the pump gave these figures on the extracted pump, beside 
 | model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | eb9525a, schematic |
 | power (mW) | at most 50 | 21.18 | | | loop bench in the CI run of 3d4eea8, transistor run, extracted pump |
 
-The extracted netlist gives the two dummy switches MNDD and MHDU, whose source and drain are one
-net, a junction area equal to that net's Metal1 area (40.6 and 31.9 um2). This is the extraction's
-doing and stays on the pending list as a tool item. A hand run of the cp bench at tt with those two
-areas set as their siblings' read 0.897 % against 0.837 %.
+Magic's extraction gives the two dummy switches MNDD and MHDU, whose source and drain are one net,
+a junction area equal to that net's Metal1 area (40.6 and 31.9 um2). The merge gives them their
+drawn junctions instead. On the merged extraction cp_slope reads 1.151 % at tt against 0.837 % on
+signoff's extraction of the former layout, and the former layout extracted the same way read
+1.150 % (a hand run of the cp bench), so the preset cascode added for the railed stress moved it
+by nothing that shows.
 
 ![Layout of cp, make layout (build/layout/cp.gds), 85.3 x 98.7 um](doc/plots/cp_layout.png)
 
@@ -179,8 +185,9 @@ lock, below).
 ## Running
 
 The tools the project needs are on the machine image: ngspice 45 with d_cosim, xschem, Icarus
-Verilog, Magic, netgen and KLayout (its Python module, for the layout plot), the IHP SG13G2 kit in
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+Verilog, Magic, netgen and KLayout (its Python module, for the layout plot), OpenROAD-flow-scripts
+with Yosys and OpenROAD in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failure is on the pending list (`signoff/pending`). Python packages are listed in
 `requirements.txt` and go into a virtual environment under `build/`.
@@ -196,7 +203,9 @@ failure is on the pending list (`signoff/pending`). Python packages are listed i
 | whole transistor loop settling at tt, outside CI | `make loop-whole` |
 | block benches at the crossing corners, outside CI | `make crossings` |
 | divider counts at the top of each corner's tuning, outside CI | `make divider-range` |
-| draw the charge pump's layout into build/layout | `make layout` |
+| draw the charge pump's layout and extract it into build/layout | `make layout` |
+| the logic through the kit's OpenROAD flow, as the flow bench runs it | `make flow` |
+| block areas, the pump drawn and the rest estimated | `make area` |
 | sign off the drawn pump alone | `signoff run signoff/cp.toml` |
 | full sign-off, as CI | `bash .ci/run` |
 
@@ -312,11 +321,12 @@ settling alone.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a file, drawn in xschem |
-| `layout/` | the charge pump's Magic script and its layout plot |
+| `layout/` | the charge pump's Magic script, its extraction with merged fingers, the layout plot, the area estimate |
+| `flow/` | the logic through the kit's stock OpenROAD flow: configuration, constraints, report script |
 | `spice/` | divider and top level, with the logic through d_cosim |
 | `rtl/` | modulator, sequencer, lock detector, watchdog, d_cosim top, RTL testbenches |
 | `model/` | phase-domain model: linear loop, time-domain step, noise, spurs, band search |
 | `bench/` | block, spur, model, loop and crossing-corner benches, measurement code, stand-ins |
 | `signoff/` | sign-off configurations (the whole design, and the drawn pump alone), the locked limits copies, the pending list |
 | `tests/` | tests of the measurement code, the model and the logic, planted faults, test cases |
-| `doc/` | design review, logic and model notes, schematic redraw, crossing corners, design failures with cause and fix |
+| `doc/` | datasheet, design review, logic, model and flow notes, schematic redraw, crossing corners, design failures with cause and fix |

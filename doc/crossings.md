@@ -35,57 +35,43 @@ Limits are read from the locked limits and from the project's own rows in the si
 
 ## Results
 
-Figures from the schematic, 2026-12-20, commit 21e1c09, from `make crossings` (17 of 17 planned runs, 15.2 min of wall time and 37.2 core-minutes, up to 3 ngspice runs at once).
+Figures from the schematic, 2026-12-21, the working tree of commit bfaf7de, with uncommitted changes, from `make crossings` (17 of 17 planned runs, 17.7 min of wall time and 40.6 core-minutes, up to 3 ngspice runs at once).
 
 | Bench | slow_cold | fast_hot_low | fast_mos_slow_passives | slow_mos_fast_passives | tt |
 |---|---|---|---|---|---|
-| vco | passed, exit 0, 2.2 min | passed, exit 0, 2.0 min | failed, exit 0, 2.4 min | passed, exit 0, 2.4 min |  |
-| divider | passed, exit 0, 1.9 min | failed, exit 1, 30 s | passed, exit 0, 2.2 min | passed, exit 0, 1.7 min |  |
-| pump | passed, exit 0, 1.9 min | passed, exit 0, 1.9 min | passed, exit 0, 1.8 min | passed, exit 0, 2.1 min |  |
-| outbuf | passed, exit 0, 3 s | passed, exit 0, 3 s | passed, exit 0, 3 s | passed, exit 0, 3 s |  |
+| vco | passed, exit 0, 2.7 min | passed, exit 0, 2.4 min | passed, exit 0, 2.5 min | passed, exit 0, 2.6 min |  |
+| divider | passed, exit 0, 1.6 min | passed, exit 0, 2.6 min | passed, exit 0, 1.9 min | passed, exit 0, 1.4 min |  |
+| pump | passed, exit 0, 1.7 min | passed, exit 0, 1.6 min | passed, exit 0, 1.5 min | passed, exit 0, 1.5 min |  |
+| outbuf | passed, exit 0, 2 s | passed, exit 0, 2 s | passed, exit 0, 3 s | passed, exit 0, 2 s |  |
 | coil |  |  |  |  | passed, exit 0, 0 s |
 
 | Row | Limit | slow_cold | fast_hot_low | fast_mos_slow_passives | slow_mos_fast_passives | tt |
 |---|---|---|---|---|---|---|
-| freq_low, vco.f_min_ghz | at most 2.4 GHz | 2.1373 | 2.3636 | 2.1320 | 2.3648 |  |
-| freq_high, vco.f_max_ghz | at least 2.52 GHz | 2.5657 | 2.8157 | 2.5600 | 2.8117 |  |
-| band_overlap, vco.overlap_min_pct | at least 20 % | 58.7 | 53.4 | 57.2 | 46.2 |  |
+| freq_low, vco.f_min_ghz | at most 2.4 GHz | 2.1362 | 2.3640 | 2.1334 | 2.3637 |  |
+| freq_high, vco.f_max_ghz | at least 2.52 GHz | 2.5642 | 2.8160 | 2.5619 | 2.8104 |  |
+| band_overlap, vco.overlap_min_pct | at least 20 % | 60.4 | 52.2 | 62.7 | 48.3 |  |
 | coil_q, coil.q | 10 to 12 |  |  |  |  | 10.9463 |
-| retime_margin, divider.margin_ps | at least 80 ps | 137.4 | not printed | 139.7 | 124.6 |  |
-| pump_slope_pvt, pump.slope_var_pct | at most 10 % | 1.520 | 1.389 | 1.077 | 1.556 |  |
+| retime_margin, divider.margin_ps | at least 80 ps | 129.4 | 105.9 | 128.7 | 103.8 |  |
+| pump_slope_pvt, pump.slope_var_pct | at most 10 % | 1.350 | 1.252 | 1.873 | 1.353 |  |
 | out_swing, outbuf.swing_pct | at least 90 % | 100.458 | 99.654 | 99.933 | 100.398 |  |
 | out_duty, outbuf.duty_pct | 45 to 55 % | 49.736 | 49.179 | 49.192 | 50.185 |  |
-| bias_icp_r1 (project row), vco.icp_r1_spread_pct | at most 5 % | 3.38 | 3.72 | 7.68, missed | 3.59 |  |
-| vco_drift (project row), vco.drift_ppm_per_k | -15 to 15 ppm/K | -4.8 | 0.7 | -3.9 | 9.0 |  |
-| vco.amplitude_min_v, printed only | | 0.303 | 0.368 | 0.339 | 0.403 |  |
-| vco.gain_mhz_per_v, printed only | | 117.1 | 85.3 | 124.9 | 80.1 |  |
-| divider.worst_count_error, printed only | | 0 | not printed | 0 | 0 |  |
-| divider.runts, printed only | | 0 | not printed | 0 | 0 |  |
-| pump.icp_ua, printed only | | 356.77 | 398.08 | 381.41 | 403.37 |  |
-| pump.op_point_ns, printed only | | 1.4623 | 1.5235 | 1.4762 | 1.4795 |  |
+| bias_icp_r1 (project row), vco.icp_r1_spread_pct | at most 5 % | 2.63 | 2.90 | 3.92 | 2.28 |  |
+| vco_drift (project row), vco.drift_ppm_per_k | -15 to 15 ppm/K | -3.8 | 0.6 | -3.7 | 9.5 |  |
+| vco.amplitude_min_v, printed only | | 0.288 | 0.368 | 0.319 | 0.381 |  |
+| vco.gain_mhz_per_v, printed only | | 122.6 | 84.1 | 131.8 | 82.1 |  |
+| divider.worst_count_error, printed only | | 0 | 0 | 0 | 0 |  |
+| divider.runts, printed only | | 0 | 0 | 0 | 0 |  |
+| pump.icp_ua, printed only | | 355.41 | 395.80 | 350.90 | 409.69 |  |
+| pump.op_point_ns, printed only | | 1.4606 | 1.5220 | 1.4850 | 1.4747 |  |
 | outbuf.current_ma, printed only | | 3.449 | 3.763 | 4.097 | 3.427 |  |
-
-Failures in these runs:
-
-- vco at fast_mos_slow_passives: bias_icp_r1: 7.68 against at most 5 %
-- divider at fast_hot_low: exit 1: divider bench failed: build/crossings/fast_hot_low/divider/divider_2520.sp: ngspice failed (exit 1); Error: Transient op failed, timestep too small; retime_margin: divider.margin_ps not printed
 
 ## Failures
 
-Every block kept working at slow_cold, fast_mos_slow_passives and slow_mos_fast_passives, and every locked row that these benches serve was met there. Two runs failed, and both failures stay open. The divider's has two layers, because its bench stops before the first point and a hand run past that stop then misses retime_margin. The figures below are from the run above or from the hand runs in Crossing-corner failures, all on the schematic.
-
-| Case | Bench | Failure | Cause | Proposed fix |
-|---|---|---|---|---|
-| fast_mos_slow_passives | vco | bias_icp_r1 (project row), 7.67 % against 5 % | the bias cell's PTAT mirrors (M3 to M4, M8 to M1) work with unequal drains in weak inversion, so their ratio rises by about 10 % from 0 to -40 C when rppd is at wcs | bias: equal drain voltages for M3 and M8 (cascodes or longer channels), then M8's share set again at tt |
-| fast_hot_low | divider | no operating point, so no figure | the TSPC cells' dynamic nodes are ill-conditioned at 125 C on the fast process; rshunt = 1e9 let a hand run on the earlier bias and vcobuf converge, and the bench now carries it, but the run above, on the present bias and vcobuf, still stops at the operating point | divider bench: find an operating point that converges there (for example a short ramp of the supply), then judge retime_margin |
-| fast_hot_low | divider, with rshunt = 1e9 (hand run on the earlier bias and vcobuf) | retime_margin, 60.2 ps against 80 ps | the master latch of retime_cml resolves a late input slowly at 1.14 V on the fast process at 125 C (92.4 ps at 1.26 V) | retime_cml: a stronger master data pair or a later sampling edge, checked against hold (109.1 ps there) at every corner |
-
-The bias case needs rppd at wcs with ff MOS, which no sign-off corner gives, so `make crossings` holds it. The retiming case is ff_cold at 125 C and 1.14 V, which a project row of the divider can hold with at = {temp = 125, vdd = 1.14} on ff_cold once the bench's operating point converges there.
+Every block kept working at all four crossings, and every row that these benches serve was met there. The run before this one (commit 21e1c09) had two failures: bias_icp_r1 read 7.67 % at fast_mos_slow_passives, and the divider bench stopped at its operating point at fast_hot_low and, once a hand run got past it, read retime_margin 65.3 ps. Both were mended in the cells (bias and retime_cml) and the run above reads 3.92 % and 105.9 ps there. The causes, the fixes and the variants tried are in Crossing-corner failures, the bias failures and the divider failures.
 
 Figures that met their rows with little to spare, or that no row holds:
 
-- freq_high is 2.5479 GHz at fast_mos_slow_passives, 1.1 % above its limit, because wcs cap_cmim lowers every band.
-- The least oscillator amplitude is 0.304 V a side at slow_cold, where the divider bench assumes 0.3 V from the tank.
-- The pump's output leakage with every switch off is 170 nA at fast_hot_low and up to 212 nA over the control range, against 0.05 nA and 83 nA at slow_mos_fast_passives, also at 125 C. No row holds it, and it will add to the reference spur.
+- The least oscillator amplitude is 0.288 V a side at slow_cold, below the 0.3 V from the tank that the divider bench assumes. The divider bench itself passed there with the vcobuf and bias of this run, 129.4 ps of margin and no count error. IB_VCO fell from 66.8 to 62.4 uA in that case with the reworked bias cell (bias failures, Supply current over the 0.5 mA budget).
+- freq_high is 2.5619 GHz at fast_mos_slow_passives, 1.7 % above its limit, because wcs cap_cmim lowers every band.
+- The pump's output leakage with every switch off reached 170 to 212 nA at fast_hot_low in the run of 21e1c09. No row holds it, and the estimate in the pump failures (Output leakage with the pump off) puts its effect on the reference spur at 0.09 dB.
 
-A first whole run of the same tree took 15.8 min of wall time and 39.5 core-minutes and printed the same figures.

@@ -111,3 +111,10 @@ The divider netlist stated that P may change from DIV rising until 1 ns before t
 
 - Cause: every TSPC cell latches its P bit when its own modulus output rises. At tt that is 0.7 ns (MOD1), 2.1 ns (MOD2) and 5.2 ns (MOD3) before the next DIV edge, so P3 must settle about 5.5 ns before that edge. With ratio 21 at 2.52 GHz this leaves about 3 ns after DIV rises.
 - Fix: the divider netlist now states the window from the bench, 0.1 ns to 2.0 ns after DIV rises. The bench writes P at 0.1 ns in its 2.40 GHz run and at 2.0 ns in its 2.52 GHz run, and fails when the first P latch of a cycle closes earlier than 2.0 ns after DIV rises.
+
+## Retiming at fast MOS, 125 C and low supply
+
+At ff MOS, 125 C and 1.14 V the retiming flip-flop's clock-to-Q rose steadily with the data delay, and the setup margin was 65.3 ps against 80 (hand run, schematic).
+
+- Cause: at that supply the latch clock from the last buffer (0.4 V swing) left the conducting clock device near triode, and we take it that neither latch phase then got the whole tail current. The master followed the slow tail of the modulus output and regenerated slowly after the edge.
+- Fix: the last clock buffer's loads RB4N and RB4P are 3 kohm, a 0.6 V swing, and the master hold pair is 6 um. The margin there rose to 105.9 ps, and every other case that was run keeps at least 103.8 ps. The runs and the variants that were not kept are in Crossing-corner failures.

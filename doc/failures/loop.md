@@ -112,3 +112,9 @@ At ss_hot the held pass ran on band 11, which the vco bench's search chose at vm
 
 - Cause: the whole deck ran below the vco bench (previous section), and at ss_hot band 11 holds the channel at 0.69 V with 83 MHz/V, so the whole deck would have needed more than the 0.9 V end of the control window.
 - Fix: when the preset falls off the band, the bench measures the blocks again with the band search aimed at the channel plus that offset, and runs the held pass again. With the whole deck integrated by the trapezoidal rule, ss_hot keeps band 11 at a whole-deck preset of 0.722 V and the search is not repeated. The repeat stays for a band that ends within a few MHz of the channel.
+
+## Lock rows in CI (attempt 3 of 3)
+
+lock_typ, lock and channel need the settling run to go on past lock and through the 1 us channel window, about 4 to 6 us a corner. Attempt 1 was the whole transistor run above, and attempt 2 the two-run scheme with the behavioural oscillator and divider, which locked at every corner outside CI (README, Loop to lock) but costs too much for CI (Settling run too costly for CI at three corners). As attempt 3 the benches now simulate the drawn pump with its parallel fingers merged (layout failures, Merged extraction for the benches), which halved the pump bench.
+
+In a loop bench run at tt with the merged pump (`signoff sim signoff/sikor.toml loop --corner tt -j 1`, run folder outside the repository, before this session's bias, retiming and refdiv2 changes were complete), the settling deck took 117 s of analysis for its 389 ns, about 0.30 s a simulated ns, and the whole transistor deck 556 s for 192 ns. Lock and its window at the three corners would therefore add about 4.2, 3.6 and 3.0 us of settling, about 20, 18 and 15 core-minutes, on top of the CI run that already exceeds the 150 core-minutes of the budget (README, Run time). We see no further cut in the settling deck that keeps its edges (tolerances in attempt 2 moved them by 14 to 30 ps), so the three rows stay pending, with their figures from `make loop-lock` outside CI.

@@ -126,3 +126,25 @@ The first whole CI run with the drawn pump (commit 6397c3e) ended SIGNOFF FAIL: 
 
 - Cause: the reference-path noise walks back from each UP rise, and takes every node's edge at the middle of that node's swing. The UP rise itself was taken at vdd / 2. With the extracted pump on UP, its swing ran from -20 to 1226 mV at tt, so the middle lay 3 mV above vdd / 2 and UP crossed it a fraction of a picosecond after the rise that the walk started from.
 - Fix: the UP rise is taken at the middle of UP's own swing. A test holds a pulse whose middle lies above vdd / 2. Hand runs of the model bench then passed at all three corners, and so did the next whole CI run (3d4eea8).
+
+## Calibration preset on the far side of vmid (attempt 1 of 3)
+
+The bench simulated the chosen band at 0.30 V, vmid, the preset on the channel's side, 0.90 V and the gain pair, and the model read the other preset from a monotone cubic through those points. Where the varactor bends between vmid and 0.30 or 0.90 V, that cubic misses the count, and at ff_cold it gave code 8 where the measured counts give 6 (doc/failures/rtl.md, attempt 2 of calibration-curve). The bench now simulates both presets at the corner's temperature (`tuning_volts` in `bench/model.py`). The ramp's ends keep their four points, because only the corner's curve feeds the calibration.
+
+The runs were hand runs of the bench with one ngspice run at a time (`/work/runs/calib/model_one.py`). They used the header that signoff writes, the extracted pump of `build/signoff/cp.extract.cp` and the other cells from `build/netlist`, all copied to `/work/runs/calib/inputs` first, and they wrote to `/work/runs/calib/model_<before|after>_<corner>`. "Before" restores the old set of points. At ss_hot and ff_cold the bench ran without its noise runs, so those corners have no jitter or relock figure.
+
+| Figure | tt before | tt after | ff_cold before | ff_cold after | ss_hot after |
+|---|---|---|---|---|---|
+| kvco_estimate_mhz_per_v, trim_code | 112.48, 6 | 110.91, 6 | 97.56, 8 | 103.54, 6 | 85.70, 13 |
+| bw_mhz (1.5 to 2.5) | 1.642 | 1.642 | 1.575 | 1.419 (miss) | 2.428 |
+| bw_corner_mhz, bw_cold_mhz, bw_hot_mhz | 1.806, 2.036, 1.642 | 1.805, 2.036, 1.642 | 2.027, 2.107, 1.575 | 1.827, 1.843, 1.419 | 1.869, 2.428, 1.887 |
+| peaking_db (at most 2) | 1.621 | 1.621 | 1.829 | 1.941 | 1.475 |
+| ramp_headroom_mv | 53.8 | 53.8 | 71.5 | 71.5 | 79.6 |
+| jitter_ps | 1.734 | 1.733 | | | |
+| relock_us | 6.75 | 6.75 | | | |
+| frac_spur_dbc | -58.21 | -58.21 | | | |
+| CPU minutes, wall minutes of the whole run | 5.1, 5.3 | 4.8, 4.9 | 3.3, 3.4 | 2.8, 2.9 | 3.0, 3.0 |
+
+At tt the code and every row figure stay as they were and match the README's (jitter_ps 1.733 against 1.734). The extra point costs about 6 s of one run, less than the spread between runs on the shared machine. At ff_cold the bench now picks code 6, and the hot end of the ramp reads 1.419 MHz, below the row's 1.5 MHz. The earlier 1.575 MHz came from a code that the logic would not pick, so the row bandwidth now fails at ff_cold. At ss_hot the code is 13, and the README's 2.345 MHz (CI run of 3d4eea8) becomes 2.428 MHz at the cold end. Its ramp headroom reads 79.6 mV against the README's 71.1 mV, because the corner's curve, which the ramp also takes, now passes through the far preset. ss_hot before the change was not run by hand here.
+
+The change stays. The miss at ff_cold belongs to the calibration and to the ramp (doc/failures/rtl.md, calibration-curve and bandwidth-channels), and the item for the preset is closed.

@@ -131,6 +131,73 @@ At OUT = 1.57 V a hand script (outside the repository) took every 1.2 V device's
 
 The item stays open. The next attempt is on the three preset NMOS devices: a thick-oxide device there needs a check of its on-resistance at vhi, or the sequencer must open the loop sooner once the count shows it railed.
 
+## Stress in a railed loop (attempt 2 of 3)
+
+Thick-oxide NMOS halves were tried first, in a hand deck of one preset pair alone (run folder /work/runs/pump/study, tg_*.sp and cas_*.sp). With its gate at vdd an sg13_hv_nmos of 2/0.45 um is barely on at the lower levels. Beside the 2/0.25 um PMOS half the pair read 24.0 kohm at vlo and 13.6 kohm at vmid at tt, and 38.7 kohm at vlo at ss_hot with 4/0.45 um, against 1.18, 2.18 and 2.12 kohm for the present pair. We dropped it.
+
+The three NMOS halves now share one cascode, MNSPC (four 2/0.25 um fingers, gate at VDD), between OUT and their common drain NPRE. In normal operation the cascode is on and NPRE follows OUT. With OUT at VCC the cascode turns off as NPRE approaches VDD, so the switches' gates see NPRE instead of OUT, and the cascode itself sees only OUT less VDD from gate to drain. The PMOS halves stay on OUT.
+
+The check of attempt 1 was repeated with a hand operating-point deck: the pump at code 8 with UP held on, DN, GATE and OFFEN low, every preset open and OUT held at VCC (run folder /work/runs/pump/stress, a script there takes every 1.2 V device's gate-source, gate-drain and drain-source voltage from `print all`). With UP off the deck gave the same figures at ff_cold.
+
+| Corner | NPRE, schematic (V) | NPRE, extracted (V) | Largest on any other 1.2 V device (V) |
+|---|---|---|---|
+| tt (vcc 1.5) | 1.197 | 1.206 | 1.20 |
+| ss_hot (vcc 1.425) | 1.227 | 1.235 | 1.14 |
+| ff_cold (vcc 1.575) | 1.176 | 1.184 | 1.26 |
+
+The NPRE column is the gate-to-drain voltage of the three switches. The largest figure on the other devices is vdd across the preset and offset logic. MNSPC sees at most 0.40 V from drain to source and 0.32 V from gate to drain. As in attempt 1, junctions are not counted: MNSPC, MNCD and MNCO still have OUT on a drain over a VSS bulk. Before the change the same deck at ff_cold gave 1.575 V on the three switches. At hot corners NPRE ends above VDD, because the cascode's subthreshold current still exceeds the off current of the three switches, whose gates sit 0.45 to 0.75 V below their sources. At the crossing fast_hot_low (doc/crossings.md) the extracted pump gave 1.283 V. At fast MOS, 125 C, vdd 1.26 V and vcc 1.575 V, which is neither a sign-off corner nor one of the crossings but lies inside the specification's ranges, it gave 1.387 V, which is over the limit.
+
+The cascode costs some on-resistance and settling. The resistances below are for one pair with and without MNSPC. The settling figure is OUT 2 us after a step of the preset source from 0.45 to 0.60 V through the loop filter, the sequencer's CAL_SETTLE before a calibration count (hand decks, study/cas_*.sp).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| on-resistance at vlo, before / after (kohm) | 1.18 / 1.47 | 2.12 / 2.64 | 0.73 / 0.92 |
+| on-resistance at vmid, before / after (kohm) | 2.18 / 2.62 | 3.95 / 4.63 | 1.18 / 1.43 |
+| on-resistance at vhi, before / after (kohm) | 4.00 / 4.20 | 5.54 / 5.68 | 2.15 / 2.39 |
+| OUT short of 0.60 V after 2 us, before / after (mV) | 6.7 / 8.4 | 16.5 / 19.8 | 2.1 / 2.8 |
+
+The cascode's gate current flows from VDD into the filter while the presets are open. It is 0.17 nA at tt and 0.61 nA at ff_cold with OUT at 0.30 V, and 0.02 and 0.08 nA at 0.60 V. At ss_hot the junctions dominate and the off current is 0.10 nA at 0.60 V with or without the cascode. This is far below the 212 nA leak that was closed above.
+
+The layout follows (doc/failures/layout.md, Preset cascode). `signoff run signoff/cp.toml` ended SIGNOFF PASS (run folder /work/runs/pump/signoff_cp), and the cp bench on the extracted pump read:
+
+| Corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| slope_var_pct, extracted (%) | 1.151 | 0.903 | 0.806 |
+
+The same deck at tt on the extraction of the layout before the change read 1.150 % (run folder /work/runs/pump/old_ext_tt, the old cp.tcl drawn and extracted in /work/runs/pump/oldlayout). On the schematic at ff_cold the bench read 1.832 % before and after (`signoff sim signoff/cp.toml cp --corner ff_cold --schematic`, run folders base_sch_ff and new_sch_ff).
+
+We adopted the change. The item stays open for fast MOS at 125 C with the high supply. A thick-oxide cascode with its gate at VCC held NPRE to 1.27 to 1.29 V there in the study deck (4 to 8 um wide), but it gave 2.24 kohm at vlo at tt and 7.12 kohm at vmid at ss_hot with 8 um, and it needs an hv NMOS group in the layout. That is the next attempt.
+
+## Operating point after the UP turn-on delay (attempt 2 of 3)
+
+Attempt 1 measured the pump over the wider swing at tt only. This attempt covers the other two corners and the two places where the spread of UP pulses reaches another block's rule, all on the pump with MNSPC.
+
+The cp bench's deck from the sign-off run above was rerun by hand at ss_hot and ff_cold on the extracted pump, with nine UP widths from 0.42 to 2.64 ns in steps of 0.2775 ns (run folders /work/runs/pump/wide_ss_hot and wide_ff_cold). The 0.42 to 2.08 ns figures are from the sign-off run on the same netlist.
+
+| Corner and level | ss_hot 0.30 V | ss_hot 0.60 V | ss_hot 0.90 V | ff_cold 0.30 V | ff_cold 0.60 V | ff_cold 0.90 V |
+|---|---|---|---|---|---|---|
+| slope variation, 0.42 to 2.64 ns (%) | 1.79 | 1.42 | 1.13 | 1.78 | 1.78 | 1.81 |
+| slope variation, 0.42 to 2.08 ns (%) | 0.90 | 0.70 | 0.56 | 0.81 | 0.69 | 0.72 |
+| mean slope, 0.42 to 2.64 ns (uA) | 378.0 | 376.3 | 374.0 | 395.9 | 394.2 | 391.7 |
+
+As at tt, the wider swing doubles the spread and leaves it far inside the 10 % limit.
+
+For the timing, the pump bench ran at each corner on the extracted pump (`signoff sim signoff/sikor.toml pump --corner CORNER --samples 0 -j 1`, run folders /work/runs/pump/pumpbench_CORNER). The working tree then also held uncommitted changes to the bias cell and refdiv2. As a bound, the largest UP pulse in lock ends at the sum of the PFD latency, the operating point, its shift over the three levels, the modulator's 0.83 ns and the reset width. The strobe times are STB from the spur bench (doc/failures/refdiv2.md, Timing of the current cell).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump_slope_pvt (%) | 1.755 | 1.042 | 1.441 |
+| op_point_ns + op_shift_ns | 1.508 | 1.573 | 1.475 |
+| pfd_latency_ns | 0.290 | 0.408 | 0.210 |
+| reset_width_ns | 0.329 | 0.471 | 0.238 |
+| largest UP pulse end (ns) | 2.957 | 3.281 | 2.753 |
+| STB rise (ns) | 3.599 | 3.893 | 3.369 |
+| STB after the pulse end (ns) | 0.642 | 0.612 | 0.616 |
+
+The strobe comes at least 0.61 ns after the largest pulse ends, so the 0.3 ns rule holds at every corner with the shifted balance. The lower end of the strobe's window moves from 3.25 ns to 3.58 ns at ss_hot. The reference spur needs no new run, because the spur bench holds its loop at the balance that it measures (doc/failures/spur.md, Balance outside the trial delays at ss_hot), and the model bench takes the operating point from the pump's own transfer curve.
+
+Nothing that the specification checks moves with the later balance, so we close the item on these runs. The loop itself was not run, and mismatch samples of the pump bench were not run.
+
 ## cp bench run time and start-up drift
 
 The first cp bench ran each of the 27 width and level pairs in a transient of its own and measured the third period. It took 3 minutes at tt on the schematic and 7.3 minutes on the extracted pump (hand runs of `signoff sim signoff/cp.toml cp`).

@@ -72,6 +72,12 @@ Over the 20 mismatch samples at tt (build/pump_replay/grid_samples, `--samples 2
 
 The pump transient falls by a third, but the phase run grows from 2.7 s to 12.6 to 14.1 s, because it now simulates the PFD, pump and bias for 28 ns from their operating point. The whole run therefore falls by about a quarter (from about 140 s, the transient plus the 4 s of the other decks, to 105 s). Without refdiv2 the PFD and pump still need about 90 s at 20 ps.
 
+## Merged fingers in the extraction (attempt 3 of 3)
+
+We count the step and schedule trials above as attempt 1 on this item and the replay of refdiv2 as attempt 2. The drawn pump then doubled the bench, because signoff's extraction keeps every finger as a device (204 against 70 in the schematic). The benches now simulate the project's own extraction with the fingers merged (doc/failures/layout.md, Merged extraction for the benches). Two pump bench runs at tt side by side on the shared machine (`signoff sim ... pump --corner tt --samples 0 -j 1`, extracted, layout of commit bfaf7de) took 110 s with the merged netlist and 219 s with signoff's, and read pump_slope_pvt 1.636 and 1.657 %.
+
+A run now costs about 1.8 core-minutes, as on the schematic, against the 0.8 that the CI budget leaves it. What remains is the PFD and pump at a 20 ps step, which attempt 1 showed cannot be relaxed without moving the slopes by more than the placement noise. We see no further cut that keeps the figures, so the item stays open as out of reach at about 1.8 core-minutes a run.
+
 ## Open items
 
 - The pump bench costs about 1.7 core-minutes a run at tt here with the replay, against the 0.8 core-minutes that the CI budget leaves it. The transient without refdiv2 is still the PFD and pump at 20 ps. A phase run with an equivalent load in place of the whole PFD, pump and bias would save up to 10 s of it.

@@ -92,6 +92,73 @@ We conclude that the misread is not within what the bandwidth rows allow:
 
 Nothing in the logic, benches or limits was changed, and the item stays open. For attempt 3 we propose a fourth count at vmid -+ 2 steps on the crossing's side, which the sign of W - Cmid against A gives. The gain is then the slope of the cubic through the four counts where it meets W. On the same curves this reads -4.6 to +2.1 % wherever the fourth preset lies inside 0.30 to 0.90 V (every tt case, ss_hot above vmid, ff_cold below vmid). Its tap would sit at 0.25 or 0.75 of vdd, which is 0.285 V at ss_hot and 0.945 V at ff_cold, outside the window measured here, so attempt 3 must measure the curve there first. The fourth count adds about 84 us. A parabola through the three counts nearest the crossing was also tried and reads up to 13.5 % low below vmid, so it is not enough. Separately, the 57 MHz/V crossing at ss_hot needs either codes beyond 540 uA or a search that keeps crossings nearer vmid, and the model bench should simulate both presets.
 
+## Calibration on the measured tuning curves (attempt 3 of 3)
+
+Attempt 2 proposed a fourth count at vmid -+ 2 ladder steps on the crossing's side, and the gain as the slope of the cubic through the four counts where it meets W. Its taps at 0.25 and 0.75 of vdd lie at 0.285 V at ss_hot and 0.945 V at ff_cold, outside the window measured there, so this attempt measured the curves again over a wider range before judging the scheme.
+
+The runs were made by scripts in `/work/runs/calib` that call the vco bench's `run_batch`, one ngspice run at a time, on the schematic oscillator with its coil, buffer and loads. The header holds the kit's corner libraries as signoff writes them (tt, ss_hot at 125 C and 1.14 V, ff_cold at -40 C and 1.26 V), and the cells are the netlists of the committed schematics, copied to `/work/runs/calib/inputs`. A first pass at tt and ff_cold read its cells from `build/netlist` while a reworked bias cell was being built there, so it was discarded. We ran:
+
+- every band at the corner's vmid,
+- bands 6 to 11 at tt, 10, 11 and 14 at ss_hot and 2, 3 and 6 at ff_cold, at 0.25 to 0.95 V in 0.05 V steps and at 0.25, 0.375, 0.5, 0.625 and 0.75 of vdd.
+
+That is 258 points at 5.6 to 6.7 s each (`curves/<corner>` in that folder). On the channels of attempt 2's table the true gain agrees with it within 0.5 MHz/V. The analysis (`analyse.py` and `table.py` there) follows attempt 2, with the search at five count phases over 2.40 to 2.52 GHz in 0.1 MHz steps and the calibration counts at phases 0, 0.5 and 0.999. The bandwidth is `loop_at` at the corner's temperature, with the pump and filter from a hand run of the model bench at the same corner (`model_after_<corner>`, doc/failures/model.md). Only channels whose band is among those measured were taken. Every curve still rises at the new taps: band 11 at ss_hot tunes by 53 MHz/V at 0.285 V, and band 3 at ff_cold by 56 MHz/V at 0.945 V.
+
+Over every channel taken, with the code that each scheme picks:
+
+| Corner | Crossings from vmid (V) | Parabola misread (%) | Cubic misread (%) | Bandwidth, code from true gain (MHz) | Bandwidth, parabola (MHz) | Bandwidth, cubic (MHz) |
+|---|---|---|---|---|---|---|
+| tt | -0.173 to +0.203 | -4.7 to +24.7 | -5.9 to +5.2 | 1.81 to 1.91 | 1.51 to 1.99 | 1.73 to 2.01 |
+| ss_hot | -0.191 to +0.247 | -3.5 to +39.8 | -6.0 to +4.6 | 1.40 to 1.85 | 1.36 to 2.00 | 1.40 to 2.03 |
+| ff_cold | -0.134 to +0.178 | -5.8 to +17.1 | -5.2 to +6.6 | 1.83 to 1.94 | 1.57 to 1.93 | 1.65 to 1.93 |
+
+On the channels of attempt 2's table (ranges over the three count phases):
+
+| Corner | Channel (GHz) | Band | Crossing from vmid (V) | True gain (MHz/V) | Parabola (MHz/V) | Cubic (MHz/V) | Fourth tap (V) | Code from true gain | Code, parabola | Code, cubic | Bandwidth, true / parabola / cubic (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4000 | 6 | +0.139 | 86.2 | 89.5 to 93.3 | 85.4 to 88.0 | 0.900 | 11 | 9, 10 | 10, 11 | 1.87 / 1.71 to 1.79 / 1.79 to 1.87 |
+| tt | 2.4551 | 9 | -0.173 | 96.9 | 116.8 to 117.0 | 91.5 to 92.6 | 0.300 | 9 | 5 | 10 | 1.88 / 1.52 / 1.96 |
+| tt | 2.4323 | 7 | +0.202 | 76.7 | 88.8 to 94.3 | 76.4 to 77.2 | 0.900 | 14 | 9 to 11 | 14 | 1.86 / 1.51 to 1.65 / 1.86 |
+| tt | 2.5200 | 11 | -0.139 | 114.6 | 122.4 to 122.5 | 109.6 to 110.3 | 0.300 | 6 | 5 | 7 | 1.85 / 1.75 / 1.95 |
+| tt | 2.4333 | 8 | -0.111 | 108.8 | 110.9 to 111.6 | 105.8 to 106.3 | 0.300 | 6 | 6 | 7 | 1.82 / 1.82 / 1.92 |
+| ss_hot | 2.4000 | 10 | +0.088 | 85.9 | 85.0 to 87.4 | 84.8 to 87.3 | 0.855 | 11 | 12 | 12, 13 | 1.81 / 1.88 / 1.88 to 1.96 |
+| ss_hot | 2.4034 | 11 | -0.191 | 86.9 | 105.4 to 110.6 | 83.7 to 85.7 | 0.285 | 11 | 7, 8 | 12, 13 | 1.83 / 1.52 to 1.60 / 1.90 to 1.98 |
+| ss_hot | 2.4421 | 11 | +0.247 | 57.3 | 73.1 to 78.3 | 57.4 to 58.5 | 0.855 | 15 | 15 | 15 | 1.40 / 1.40 / 1.40 |
+| ss_hot | 2.5200 | 14 | -0.045 | 109.2 | 106.3 to 107.8 | 109.4 to 111.7 | 0.285 | 7 | 8, 9 | 8 | 1.81 / 1.90 to 1.99 / 1.90 |
+| ss_hot | 2.4333 | 11 | +0.123 | 82.9 | 85.7 to 86.0 | 82.6 to 83.2 | 0.855 | 12 | 13 | 13, 14 | 1.80 / 1.87 / 1.87 to 1.94 |
+| ff_cold | 2.4000 | 2 | -0.055 | 108.6 | 103.7 to 105.3 | 110.2 to 112.4 | 0.315 | 6 | 6 | 5 | 1.87 / 1.87 / 1.76 |
+| ff_cold | 2.4154 | 3 | -0.134 | 101.2 | 108.1 to 111.3 | 96.0 to 98.8 | 0.315 | 8 | 5, 6 | 7, 8 | 1.92 / 1.63 to 1.73 / 1.82 to 1.92 |
+| ff_cold | 2.4480 | 3 | +0.177 | 88.3 | 99.0 to 103.2 | 89.2 to 90.6 | 0.945 | 11 | 7 | 9, 10 | 1.90 / 1.57 / 1.74 to 1.82 |
+| ff_cold | 2.5200 | 6 | +0.074 | 113.2 | 111.4 to 113.4 | 112.7 to 115.0 | 0.945 | 6 | 5, 6 | 5, 6 | 1.85 / 1.75 to 1.85 / 1.75 to 1.85 |
+| ff_cold | 2.4333 | 3 | +0.030 | 108.1 | 103.5 to 104.9 | 106.4 to 108.5 | 0.945 | 7 | 6 | 6 | 1.93 / 1.83 / 1.83 |
+
+We conclude that the fourth count cures the misread but does not hold the bandwidth on its own:
+
+- The cubic reads the gain within -6.0 to +6.6 % at every corner, the new taps included, where the parabola reads up to 39.8 % high. The far crossings get their codes back (2.4551 GHz at tt moves from code 5 and 1.52 MHz to code 10 and 1.96 MHz).
+- The cubic's codes still give 1.65 to 2.03 MHz at the corner's temperature wherever code 15 is not reached, outside 2.0 MHz within 10 %. Three errors add up. The code from the true gain already gives 1.77 to 1.94 MHz wherever it stays below 15, so the table is centred about 7 % low. The ladder step follows vdd (0.1425 V at ss_hot, 0.1575 V at ff_cold), which changes the counts a step by -5 and +5 % and the code by about one. The cubic's own spread is about 6 %, from the whole counts (about 50 a step) and the curve's terms above the cubic.
+- At ss_hot the true gain above vmid falls so far that codes from the true gain or the cubic reach 15 on crossings from 0.13 V above vmid, and at 0.25 V (57 MHz/V) code 15 gives only 1.40 MHz. The trim range is short there whatever the scheme.
+- The temperature ramp after the calibration takes more than any of these. On the loop bench's channel at ff_cold the model bench picks code 6, which the measured counts give, and reads 1.827 MHz at -40 C and 1.419 MHz at the hot end (doc/failures/model.md).
+
+Two schemes that need no new tap were tried on the same data. A fixed cubic share, with the parabola's gain scaled by 1 - k (3 u^2 - 1) for the crossing u in ladder steps, fitted at each corner on its own (k = 0.033 to 0.044), still left a spread of 6 to 15 %, because the shape differs between bands. A search that keeps the crossing nearer vmid cannot do better than the present one, which already keeps the nearer band, since the band step (24 to 36 MHz) and the gain set the crossing's distance.
+
+The fourth count needs two more ladder taps in the bias cell (its ladder R32 to R35 gives VHI, VMID and VLO only), two more preset switches in the drawn pump and a fourth preset output of the logic. Those blocks were not changed in this attempt, so the logic, `sikor_trim.sv` and `trim_for_counts` stay as they were and no cells were added. The item stays open after its third attempt. Its remaining parts are the fourth tap, a table centred on 2.0 MHz with a ladder step that does not follow vdd, codes beyond 540 uA for ss_hot, and the loss over the ramp, which the row bandwidth-channels follows.
+
+## Bandwidth on the far channels (attempt 1 of 3)
+
+The model bench takes the bandwidth on the loop bench's channel alone (2.4333 GHz), where the crossing lies within 0.125 V of vmid at every corner. This attempt took the bandwidth on the channels with the furthest crossings, with the logic's present calibration (the three-count parabola), from the measured curves of attempt 3 of calibration-curve above and hand runs of the model bench (doc/failures/model.md). These figures are model figures at the corner's own temperature.
+
+| Corner | Channel (GHz) | Crossing from vmid (V) | Code picked | Bandwidth (MHz) | Bandwidth, loop bench's channel, corner / cold / hot (MHz) |
+|---|---|---|---|---|---|
+| tt | 2.4551 | -0.173 | 5 | 1.52 | 1.805 / 2.036 / 1.642 |
+| tt | 2.4323 | +0.202 | 9 to 11 | 1.51 to 1.65 | |
+| ss_hot | 2.4034 | -0.191 | 7, 8 | 1.52 to 1.60 | 1.869 / 2.428 / 1.887 |
+| ss_hot | 2.4421 | +0.247 | 15 | 1.40 | |
+| ff_cold | 2.4154 | -0.134 | 5, 6 | 1.63 to 1.73 | 1.827 / 1.843 / 1.419 |
+| ff_cold | 2.4480 | +0.177 | 7 | 1.57 | |
+
+Over every channel of those runs the parabola's codes give 1.51 to 1.99 MHz at tt, 1.36 to 2.00 MHz at ss_hot and 1.57 to 1.93 MHz at ff_cold. On the loop bench's channel the ramp with band and trim fixed then moves the bandwidth by -9 % at tt, +30 % at ss_hot and -22 % at ff_cold, and on the far channels it was not run. The row bandwidth (1.5 to 2.5 MHz) is therefore missed on far channels at ss_hot at the corner's temperature, and at tt and ff_cold if the far channels lose as much over the ramp as the loop bench's channel, while the loop bench's channel alone shows only ff_cold below 1.5 MHz.
+
+The model bench should take more channels, at least the furthest crossing on either side of vmid at each corner. Finding them needs every band at vmid (about 12 more oscillator points), and each channel needs its band at the four control voltages and the gain pair at the corner and at both ramp ends (about 18 points). At 5.6 s a point that is about 4.5 core-minutes a corner for two channels, with the pump and filter of the loop bench's channel reused, against 4.8 core-minutes for the whole bench at tt with one run at a time (doc/failures/model.md). With the CI time over its budget (row ci-time), a cheaper form takes the two channels at the corner's temperature only, for about 2.3 core-minutes a corner, and misses their ramp. Neither was built. The item stays open.
+
 ## Lock on a standing late error (attempt 1 of 3)
 
 The lock detector strobe comes 3.4 to 3.9 ns after the reference edge, while a divider edge held 3 ns late could lock once the strobe is later than about 3.6 ns (doc/logic.rst, Lock detector). This attempt asked what it takes for the loop to hold such an error for the 64 clean comparisons that lock needs.

@@ -1,0 +1,241 @@
+# SIKOR datasheet
+
+SIKOR is a delta-sigma fractional-N clock synthesizer for 2.40 to 2.52 GHz in IHP SG13G2, built to clock the fabric of a network switch chip. It takes a 200 MHz reference, halves it to a 100 MHz comparison clock and drives a rail-to-rail clock into a 0.5 pF clock spine. A MASH 1-1-1 modulator sets the divide ratio N = 24 + int25 + frac/4096 in steps of 24.414 kHz.
+
+The loop uses gated-offset linearization ("Dynamic Current-Matching Charge Pump and Gated-Offset Linearization Technique for Delta-Sigma Fractional-N PLLs", T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 2009, section III.B). Once the loop has locked, an offset sink of a quarter of the pump current is switched on for a 50 % window built from the reference's quadrature phases. The pump then works one-sided around a mean UP pulse of 1.25 ns, which the modulator swings between 0.42 and 2.08 ns, clear of the detector's nonlinear region around zero phase. Because the window is centred on the reference edge, its charge cancels most of the pulse's charge and the reference spur stays low.
+
+The analog blocks are transistor-level xschem schematics, except the charge pump, which is drawn in Magic and simulated from its extracted layout. The logic is synthesisable SystemVerilog.
+
+## Block diagram
+
+```
+ ref_in ──>[refdiv2: receiver, /2]── ph0 ─────────────────>[pfd]<── div
+ (50 ohm)        │ ph90, ph180, ph270                        │ up, dn
+                 └──>[phase mux]── gate ──┐                  v
+                                          └───────>[cp + gated offset sink]
+                                                             │
+                                                           [lpf]
+                                                             │ vctrl
+                                                             v
+ clk_out <──[outbuf]<──[vcobuf]<─────────[vco + coil: 4-bit bank, varactor]
+                          │
+                          └──>[div23_cml]──>[div23_tspc x3]    ratio 16 + P[3:0]
+                                   │ mod
+                                   └──>[retime_cml, VCO clock]──>[cml2cmos]──> div
+
+ [bias]  beta multiplier: Icp and block currents over rppd, vmid, vlo, vhi, varactor bias
+ logic   MASH 1-1-1 -> P[3:0], sequencer (band search, Icp calibration, offset enable,
+         standby), lock detector, reference watchdog, status register
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| ref_in | in | 0 to VDD in the benches, AC-coupled inside | 200 MHz reference from a 50 ohm source |
+| en | in | 1.2 V CMOS | low turns every block off and resets every register |
+| stby | in | 1.2 V CMOS | high enters standby, low leaves it |
+| frac[11:0] | in | 1.2 V CMOS | fraction of the channel word |
+| int25 | in | 1.2 V CMOS | adds 1 to the integer part of N |
+| man | in | 1.2 V CMOS | manual mode, sampled at enable |
+| man_band[3:0], man_trim[3:0] | in | 1.2 V CMOS | band and pump-current codes in manual mode |
+| clk_out | out | rail to rail, 0 to VDD | output clock into a 0.5 pF spine |
+| lock | out | 1.2 V CMOS | lock flag |
+| status[15:0] | out | 1.2 V CMOS | status register |
+| VDD | supply | 1.2 V +-5 % | CMOS supply |
+| VCC | supply | 1.5 V +-5 % | oscillator HBTs and the pump's UP stack |
+| VSS | supply | 0 V | ground |
+
+The operating range is -40 to 125 C. The benches give ref_in 50 to 100 ps edges. In the transistor decks the digital pins reach the logic through the co-simulation bridges, whose threshold is VDD/2, so no input buffer of the logic has been simulated as transistors.
+
+The channel word sets the output frequency as
+
+f_out = 100 MHz x (24 + int25 + frac/4096)
+
+from 2.400 GHz (word 0) to 2.51999 GHz (int25 high, frac 819). A higher word is clamped to 25 + 819/4096 and sets range_err. frac and int25 are sampled at enable and at standby exit only.
+
+## Status register
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 15:12 | band | oscillator band in use |
+| 11:8 | icp_trim | pump-current code in use, Icp = 240 + 20 x code uA |
+| 7:5 | state | sequencer state (below) |
+| 4 | lol | loss of lock or of the reference since enable, sticky until en falls |
+| 3 | search_fail | no band brings the count through its target, or no reference before the first lock |
+| 2 | ref_lost | the watchdog sees no reference now |
+| 1 | range_err | the channel word is above 25 + 819/4096 and has been clamped |
+| 0 | offset_on | the offset sink is enabled |
+
+The register reads 0x8800 in reset (band and icp_trim at 1000).
+
+| state | Name | Meaning |
+|---|---|---|
+| 0 | enable | bias settling, vctrl preset to vmid, PFD held, and the hold of manual mode |
+| 1 | search | band search |
+| 2 | calibration | three counts for the pump current |
+| 3 | acquire | loop closed, offset off, or manual mode before lock |
+| 4 | offset | offset on, waiting for lock with the offset rules |
+| 5 | locked | lock and clk_out on, also in manual mode |
+| 6 | relock | after a loss of lock, or after the standby exit until lock |
+| 7 | standby | standby entry, standby, and the freeze at the exit |
+
+## Operation
+
+### Normal mode
+
+Normal mode is entered by raising en with man low. The sequencer runs on the 100 MHz comparison clock (ph0), and every count below is taken with the divider at the channel's ratio and the modulator running, so a count over W comparison periods equals W exactly when the oscillator is on frequency.
+
+| Step | What happens | Duration |
+|---|---|---|
+| enable | bias and oscillator start, vctrl preset to vmid, band 1000, word and mode captured | 500 ns for the bias |
+| search | four binary steps of 512-period counts, then a fifth count that keeps the nearer of the last two bands | about 26 us |
+| calibration | 8192-period counts with vctrl preset to vlo, vhi and vmid (vmid -+ 0.15 V), a parabola through them gives the oscillator gain, and icp_trim is read from a table that aims at a 2.0 MHz bandwidth | about 252 us |
+| acquire | presets open, the PFD is released on a falling ph0 edge, the offset is off | until lock |
+| offset | off_en rises, the lock detector is frozen for the offset settling time, then lock is found again with the offset rules | 5 us and a lock |
+| locked | lock rises and clk_out starts | |
+
+The durations follow from the RTL's counts and timers at their defaults. The 5 us offset settling time is a stand-in (OFFSET_SETTLE) until the model's figure replaces it.
+
+Lock is declared after 64 clean comparisons in a row and a 512-period count within 1 of W. Loss of lock is 4 errors in 16 comparisons or a count outside W +- 1. Once the offset is on, dn still high when up rises is also an error, which a legal divider edge never gives. clk_out stays low until the first lock.
+
+If the reference is missing at enable, search_fail, ref_lost and lol are set and the PFD stays held, and the start goes on normally when the reference arrives. search_fail is also set, with the sequencer waiting in state 1, when the channel lies above the top band or below the lowest one.
+
+To change the channel, the new word is applied before en rises or during standby.
+
+### Standby
+
+Standby is requested by raising stby. It is seen through a two-flop synchronizer, and then:
+
+1. lock and clk_out go low,
+2. four ph0 periods later the modulator and the lock detector freeze, the PFD is held in reset and the offset and presets open,
+3. four ph0 periods later the oscillator stops, and vctrl is held on C1 with the pump off.
+
+The bias stays on and the codes, word and modulator state are kept. When stby falls, the oscillator restarts and the word is sampled again. The modulator stays frozen for 32 comparison periods while the runt cycles of the restart pass, and the PFD is then released on a falling ph0 edge with the offset already on. lock and clk_out return on the first lock after the exit, and a normal exit never sets lol. The model gives 5.16 to 7.29 us from the exit to 1 ppm after 100 us of standby (Results).
+
+A standby entered before calibration has finished, or a changed word, starts a full search at the exit.
+
+### Manual mode
+
+With man high when en rises, search, calibration and presets are skipped. band and icp_trim follow man_band and man_trim. The PFD is held for eight ph0 periods and released on the falling ph0 edge after the eighth rising edge, and the offset and clk_out are enabled on that same edge. Note that clk_out therefore runs before lock, and vctrl starts from wherever the filter stands, because nothing presets it. The lock detector runs with the offset rules and drives lock. Standby works as in normal mode, except that clk_out starts again with the release at the exit. Manual mode is meant for characterization, and the loop bench uses it.
+
+### Loss of lock and relock
+
+A loss of lock sets lol, drops lock and moves to relock, while clk_out keeps running. A relock succeeds when lock returns within 20 us and then holds for 100 us, and lock stays low until those 100 us have passed. Two failed attempts in a row start a full search from band 1000 with clk_out stopped and the offset off, so a loop that has railed gets a new band.
+
+A watchdog on the divider clock checks the reference. With no reference for 8 divider cycles while the PFD runs (64 while it is held), it sets ref_lost and lol, drops lock, holds the PFD and switches the offset off, so the filter is not drained. Before the first lock this also sets search_fail. When the reference returns the loop relocks from the kept codes, or starts over when calibration had not finished.
+
+en low resets everything at any time, including lol.
+
+## Results
+
+The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit 3d4eea8, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
+
+| Row, figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| freq_low, lowest band at vmid (GHz) | at most 2.40 | 2.2390 | 2.1374 | 2.3556 | vco bench, schematic |
+| freq_high, highest band at vmid (GHz) | at least 2.52 | 2.6790 | 2.5636 | 2.8063 | vco bench, schematic |
+| band_overlap (%) | at least 20 | 61.4 | 40.0 | 75.3 | vco bench, schematic |
+| coil_q, at 2.46 GHz | 10 to 12 | 10.95 | | | coil bench, pi model |
+| vco_drift (ppm/K), project row | -15 to 15 | -0.5 | -4.8 | 5.4 | vco bench at -40 and 125 C, schematic |
+| bias_icp_r1 (%), project row | at most 5 | 1.20 | 3.38 | 4.73 | vco bench, schematic |
+| retime_margin (ps) | at least 80 | 137.5 | 86.9 | 141.7 | divider bench, schematic |
+| retime_margin_temp (ps), project row | at least 80 | 138.9 at -40 C, 108.0 at 125 C | | | divider bench, schematic |
+| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench, extracted pump |
+| pump_slope (%), 20 mismatch samples | at most 10 | 1.212 to 2.051 | | | pump bench, extracted pump |
+| cp_slope (%), drawn pump alone | at most 10 | 0.837 | 0.743 | 1.013 | cp bench (signoff/cp.toml), extracted |
+| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench, extracted pump |
+| jitter (ps rms, 10 kHz to 50 MHz), estimate | at most 2.0 | 1.734 | 1.463 | 1.735 | model |
+| bandwidth (MHz) | 1.5 to 2.5 | 1.642 | 2.345 | 1.575 | model |
+| peaking (dB) | at most 2.0 | 1.621 | 1.427 | 1.829 | model |
+| temp_ramp, least headroom (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
+| relock (us) | at most 8 | 6.75 | 7.29 | 5.16 | model |
+| frac_spur (dBc), stretch | at most -45 | -58.21 | -65.01 | -62.57 | model |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench, transistor and settling runs, extracted pump |
+| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench, 0.3 us settling run against the model, extracted pump |
+| lock_typ, lock (us) | at most 5 | 3.180 | 2.710 | 1.930 | loop bench to lock outside sign-off, schematic pump (below) |
+| channel (ppm) | at most 10 | 0.220 | 1.196 | 0.969 | loop bench to lock outside sign-off, schematic pump (below) |
+| power (mW) | at most 50 | 21.18 | | | loop bench, transistor run, extracted pump |
+| out_swing (% of VDD) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
+| out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
+| logic_failures | at most 0 | 0 | | | logic bench, RTL in Icarus |
+| flow_setup, flow.setup_slack_ns (ns) | at least 0 | see the flow bench | | | OpenROAD flow |
+| flow_hold, flow.hold_slack_ns (ns) | at least 0 | see the flow bench | | | OpenROAD flow |
+| flow_violations, flow.violations | at most 0 | see the flow bench | | | OpenROAD flow |
+| logic_power, flow.power_mw (mW) | at most 3 | see the flow bench | | | OpenROAD flow |
+| total_power_mw, power + flow.power_mw (mW) | at most 50 | see the flow bench | | | goal, 21.18 mW and the flow's figure |
+
+The sign-off run stops the loop's settling run after 0.3 us, so it prints no lock time or channel error. Those rows come from hand runs of the loop bench to lock (`SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner CORNER -j 1`, as `make loop-lock` runs it) with the schematic pump, before the pump was drawn: at tt and ff_cold on commit eb9525a, at ss_hot on the working tree between commits 1705cc1 and 7a28a90. The same runs read 21.17, 21.10 and 22.79 mW in their transistor runs.
+
+### Gated against ungated offset
+
+The spur bench runs refdiv2, the PFD, the pump and the filter in their locked steady state at an integer ratio, twice from the same operating point, once with the gated offset and once with a steady sink of the same average current, and converts each ripple on vctrl into a spur with the oscillator gain measured at the corner.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ref_spur_dbc, offset gated (dBc) | -63.28 | -66.51 | -60.57 |
+| ungated_spur_dbc, steady offset of equal average current (dBc) | -55.36 | -59.69 | -52.20 |
+| gating_gain_db (dB) | 7.92 | 6.82 | 8.37 |
+
+Every figure is from the spur bench on the extracted pump in the sign-off run of 3d4eea8. The README keeps the gated spur and the gating gain from that run but not the ungated spur, so the ungated row is computed here as their sum, because the bench defines gating_gain_db as the ungated spur less the gated one.
+
+### Plots
+
+![Tuning of the 16 bands at tt](plots/tuning_tt.png)
+
+Tuning of the 16 bands at tt, from a `signoff sim` run of the vco bench at commit 1776cc3 (schematic). The vco, coil, vcobuf and bias netlists are the same in 3d4eea8, because the sheets redrawn since were compared equal to their former netlists (doc/schematics.md).
+
+![Lock transient of the settling run at tt](plots/lock_tt.png)
+
+Settling run at tt from the loop bench to lock (`SIKOR_LOOP_FULL=1`, as `make loop-lock` runs it) at commit 1776cc3, with the schematic pump and the behavioural oscillator and divider. This run locked at 2.16 us. The later run of eb9525a in the table above reads 3.180 us because its error leaves the +-10 ps band briefly up to 3.17 us.
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+Phase noise by source at tt, a model estimate from a `signoff sim` run of the model bench at commit 1776cc3, before the pump was drawn. Its title reads "hand run" because that run set no run name. The device sources come from .noise and the impulse sensitivity function, because the kit's devices are silent in transient noise.
+
+![Layout of the charge pump](plots/cp_layout.png)
+
+The charge pump as drawn by `layout/cp.tcl` and plotted by `make layout-plot` (`layout/plot.py`), committed with the layout script in 58f6e26 (drawn layout, no simulation). The script is unchanged in commit 3d4eea8, whose sign-off run found no DRC violation and an LVS match of 70 devices and 21 ports.
+
+## Area
+
+The charge pump is the one drawn block. Its layout covers 8425 um2 (85.3 x 98.7 um, cp.area_um2 in the sign-off run of 3d4eea8). Every other block is an estimate from its schematic netlist, made by `layout/area_estimate.py` with these rules:
+
+- a MOS device covers its finger width times the gate lengths plus a 0.5 um contacted diffusion strip beside each finger and one more at the end,
+- an rppd covers w times l plus a 1 um contact head at each end,
+- a cap_cmim covers w times l,
+- an npn13G2 covers 40 um2 plus 10 um2 an emitter,
+- the coil is taken as an octagonal spiral of two 10 um turns spaced 2.1 um, sized by the current-sheet expression of Mohan et al. ("Simple Accurate Expressions for Planar Spiral Inductances", IEEE JSSC, 1999) for the 1.6 nH of the coil netlist, which gives 219 um across, and a 50 um keep-out on each side.
+
+For wiring and spacing we multiply the MOS, rppd and HBT area by 3.2, the ratio of the drawn pump (8425 um2) to its own schematic devices by the same rules (2594 um2), because the other blocks would be drawn the same way with a guard ring around every group. MIM arrays pack closer and get 1.2. Estimated wire loads (cparasitic) are not devices and are left out.
+
+| Block | Copies | Area (um2) | Source |
+|---|---|---|---|
+| lpf | 1 | 122728 | estimate, 102187 um2 of MIM (C1 alone 97200) |
+| coil | 1 | 101876 | estimate, 319 um square with the keep-out |
+| vco | 1 | 25633 | estimate |
+| cp | 1 | 8425 | drawn, 8334 by the estimate's rules |
+| bias | 1 | 7158 | estimate |
+| div23_cml | 1 | 3308 | estimate |
+| retime_cml | 1 | 1980 | estimate |
+| vcobuf | 1 | 1770 | estimate |
+| refdiv2 | 1 | 1584 | estimate |
+| outbuf | 1 | 1054 | estimate |
+| div23_tspc | 3 | 678 | estimate, all three |
+| pfd | 1 | 337 | estimate |
+| cml2cmos | 2 | 241 | estimate, both |
+| sum | | 276770 | about 0.28 mm2 |
+
+The sum leaves out the logic, whose area comes from the OpenROAD flow, and the wiring between blocks. The filter's C1 and the coil make up four fifths of it. The table was printed by `python3 layout/area_estimate.py --drawn cp=8425` on the schematic netlists of commit 3d4eea8 (`make netlists`).
+
+## Known limitations
+
+These items are open on the project's pending list (`signoff/pending`), and the failure notes in `doc/failures/` give their runs:
+
+- The three-count calibration reads the oscillator gain up to 25 % high at tt, 40 % at ss_hot and 17 % at ff_cold where the band search leaves the crossing 0.13 to 0.25 V from vmid, and the trim table sits about 7 % low. With both calibration presets simulated, the model's bandwidth at ff_cold falls to 1.376 MHz at the hot end of the temperature ramp, below the 1.5 MHz limit, and on the far channels the corner's own bandwidth falls to 1.51 MHz at tt and 1.36 MHz at ss_hot.
+- With the loop railed at VCC, the shared cascode MNSPC keeps the preset switches within 1.32 V at every sign-off corner (1.18 to 1.24 V) and at fast MOS, 125 C and low supply (1.28 V), but at fast MOS, 125 C and 1.26 V it reaches 1.39 V (extracted pump).
+- The lock strobe lies inside its window at the three sign-off corners, but its RC delay follows the passives while the window follows the PFD, so at fast MOS with slow passives it comes at about 3.48 ns, where a standing 3 ns late error could lock. Holding such an error takes about 59 uA of outside current, so only a broken loop can do it.
+- The bias cell draws 417 to 485 uA at the sign-off corners, but up to 561 uA with fast MOS at 125 C, over its 0.5 mA budget.
+- CI stops the loop's settling run after 0.3 us, so lock time and channel error are measured outside sign-off.
