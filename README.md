@@ -32,46 +32,50 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 
 The charge pump is drawn, and every bench that holds it simulates its extracted netlist
 (extracted pump below); the other blocks are schematics. Every figure except lock_typ, lock and
-channel was printed by the whole `bash .ci/run` of commit 3d4eea8 (Run time), which runs each row
+channel was printed by the whole `bash .ci/run` of commit 0037704 (Run time), which runs each row
 at its own corners and the 20 pump samples. lock_typ, lock and channel come from the hand runs in
 Loop to lock, made before the pump was drawn, because CI stops the settling run before lock.
 Limits are the specification's; the model's figures are estimates from measured block figures,
-as the note Phase-domain model says. Drawn charge pump gives the schematic's figures beside the
-extracted ones.
+as the note Phase-domain model says. doc/datasheet.md gives the same results for an integrator.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure, netlist |
 |---|---|---|---|---|---|
-| freq_low (GHz) | at most 2.4 | 2.2390 | 2.1374 | 2.3556 | vco bench, schematic |
-| freq_high (GHz) | at least 2.52 | 2.6790 | 2.5636 | 2.8063 | vco bench, schematic |
-| band_overlap (%) | at least 20 | 61.4 | 40.0 | 75.3 | vco bench, schematic |
+| freq_low (GHz) | at most 2.4 | 2.2390 | 2.1367 | 2.3567 | vco bench, schematic |
+| freq_high (GHz) | at least 2.52 | 2.6791 | 2.5626 | 2.8081 | vco bench, schematic |
+| band_overlap (%) | at least 20 | 61.4 | 40.9 | 77.3 | vco bench, schematic |
 | coil_q | 10 to 12 | 10.95 | | | coil bench |
-| retime_margin (ps) | at least 80 | 137.5 | 86.9 | 141.7 | divider bench, schematic |
-| retime_margin_temp (ps), project row | at least 80 | -40 C: 138.9, 125 C: 108.0 | | | divider bench, schematic |
-| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench, extracted pump |
-| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench, extracted pump |
-| pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench, extracted pump |
-| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench, extracted pump |
-| cp_slope (%), drawn pump alone | at most 10 | 0.837 | 0.743 | 1.013 | cp bench (signoff/cp.toml), extracted |
-| jitter (ps), estimate | at most 2.0 | 1.734 | 1.463 | 1.735 | model, from block runs with the extracted pump |
-| bandwidth (MHz) | 1.5 to 2.5 | 1.642 | 2.345 | 1.575 | model, from block runs with the extracted pump |
-| bandwidth_typ (MHz), project row for the filter fault | 1.5 to 2.5 | 1.642 | | | model |
-| peaking (dB) | at most 2.0 | 1.621 | 1.427 | 1.829 | model |
-| temp_ramp (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
-| relock (us) | at most 8 | 6.75 | 7.29 | 5.16 | model |
-| frac_spur (dBc), stretch | at most -45 | -58.21 | -65.01 | -62.57 | model |
+| retime_margin (ps) | at least 80 | 131.7 | 104.6 | 135.9 | divider bench, schematic |
+| retime_margin_temp (ps), project row | at least 80 | -40 C: 135.6, 125 C: 117.1 | | | divider bench, schematic |
+| ref_spur (dBc) | at most -45 | -63.41 | -66.30 | -60.57 | spur bench, extracted pump |
+| ungated spur (dBc), printed only | | -55.38 | -59.42 | -52.09 | spur bench, steady offset of equal average current, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 8.03 | 6.87 | 8.48 | spur bench, extracted pump |
+| pump_slope (%), 20 samples | at most 10 | 1.263 to 2.236 | | | pump bench, extracted pump |
+| pump_slope_pvt (%) | at most 10 | 1.755 | 1.042 | 1.441 | pump bench, extracted pump |
+| cp_slope (%), drawn pump alone | at most 10 | 1.151 | 0.903 | 0.806 | cp bench (signoff/cp.toml), extracted |
+| jitter (ps), estimate | at most 2.0 | 1.714 | 1.463 | 1.798 | model, from block runs with the extracted pump |
+| bandwidth (MHz) | 1.5 to 2.5 | 1.622 | 2.411 | 1.376, missed (pending) | model, from block runs with the extracted pump |
+| bandwidth_typ (MHz), project row for the filter fault | 1.5 to 2.5 | 1.622 | | | model |
+| peaking (dB) | at most 2.0 | 1.628 | 1.464 | 1.975 | model |
+| temp_ramp (mV) | at least 0 | 53.5 | 88.7 | 52.3 | model |
+| relock (us) | at most 8 | 6.74 | 7.27 | 5.21 | model |
+| frac_spur (dBc), stretch | at most -45 | -61.99 | -65.09 | -57.75 | model |
 | lock_typ (us) | at most 5 | not measured in CI (pending); 3.180 in a 4.97 us run outside CI | | | loop bench, settling run, schematic pump |
 | lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.930 outside CI | loop bench, settling run, schematic pump |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench, transistor and settling runs, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.987 | 1.011 | 1.019 | loop bench, transistor and settling runs, extracted pump |
 | channel (ppm) | at most 10 | not measured in CI; 0.220 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 0.969 outside CI | loop bench, settling run, schematic pump |
-| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench against the model, 0.3 us settling run, extracted pump |
-| power (mW) | at most 50 | 21.18 | | | loop bench, transistor run, extracted pump |
+| model_match (%) | at most 20 | 1.69 | 5.01 | 1.04 | loop bench against the model, 0.3 us settling run, extracted pump |
+| power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
-| bias_icp_r1 (%), project row | at most 5 | 1.20 | 3.38 | 4.73 | vco bench, schematic |
-| vco_drift (ppm/K), project row | -15 to 15 | -0.5 | -4.8 | 5.4 | vco bench, -40 and 125 C runs |
+| bias_icp_r1 (%), project row | at most 5 | 1.33 | 2.63 | 3.95 | vco bench, schematic |
+| vco_drift (ppm/K), project row | -15 to 15 | 0.1 | -3.8 | 4.9 | vco bench, -40 and 125 C runs |
 | logic_failures | at most 0 | 0 | | | logic bench (Icarus) |
-| flow_setup, flow_hold, flow_violations, logic_power | | not built (pending) | | | OpenROAD flow |
+| flow_setup (ns) | at least 0 | 0.5348 at the slow library corner (fast 0.8099) | | | flow bench, routed logic |
+| flow_hold (ns) | at least 0 | 0.0622 at the fast library corner (slow 0.2145) | | | flow bench, routed logic |
+| flow_violations | at most 0 | 0 | | | flow bench, routed logic |
+| logic_power (mW) | at most 3 | 3.2561, missed (pending) | | | flow bench, typical library corner, locked-loop activity |
+| total_power_mw, goal | at most 50 | 24.32 | | | power + logic_power |
 
 Rows of the specification that no bench serves yet,
 the parts not built, and every open design item are listed in `signoff/pending`, which CI prints.
@@ -103,30 +107,38 @@ it (Run time).
 
 | Figure | tt | ss_hot | ff_cold | Run, netlist |
 |---|---|---|---|---|
-| cp_slope (%), at most 10 | 0.837 | 0.743 | 1.013 | cp bench in the CI run of 3d4eea8, extracted |
-| cp_slope (%), schematic | 0.617 | 0.666 | 1.832 | cp bench, hand run of `signoff sim signoff/cp.toml cp --schematic` |
-| drc, lvs | no violation, 70 devices and 21 ports match | | | CI run of 3d4eea8 |
-| cp.area_um2 | 8425 (85.3 x 98.7 um) | | | CI run of 3d4eea8 |
-| wiring (fF) | 950 | | | `signoff run signoff/cp.toml --only pex` |
+| cp_slope (%), at most 10 | 1.151 | 0.903 | 0.806 | cp bench in the CI run of 0037704, merged extraction |
+| cp_slope (%), at most 10 | 0.837 | 0.743 | 1.013 | cp bench in the CI run of 3d4eea8, signoff's extraction, before the preset cascode |
+| cp_slope (%), schematic | 0.617 | 0.666 | 1.832 | cp bench, hand run of `signoff sim signoff/cp.toml cp --schematic`, before the preset cascode |
+| drc, lvs | no violation, 71 devices and 21 ports match | | | CI run of 0037704 |
+| cp.area_um2 | 8425 (85.3 x 98.7 um) | | | CI run of 0037704 |
+| wiring (fF) | 959 | | | CI run of 0037704 |
 
-The benches that hold the pump gave these figures on the extracted pump, beside the schematic's from the whole CI run of commit eb9525a:
+The benches that hold the pump gave these figures on the extracted pump, beside the schematic's from the whole CI run of commit eb9525a. Between 3d4eea8 and 0037704 the extraction was merged and the bias cell, retime_cml, the refdiv2 strobe and the pump's preset cascode changed as well (doc/failures), so that pair of runs does not isolate the extraction:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, netlist |
 |---|---|---|---|---|---|
-| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench in the CI run of 3d4eea8, extracted pump |
+| pump_slope_pvt (%) | at most 10 | 1.755 | 1.042 | 1.441 | pump bench in the CI run of 0037704, merged extraction |
+| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench in the CI run of 3d4eea8, signoff's extraction |
 | pump_slope_pvt (%) | at most 10 | 1.861 | 1.230 | 1.503 | pump bench in the CI run of eb9525a, schematic |
-| pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench in the CI run of 3d4eea8, extracted pump |
+| pump_slope (%), 20 samples | at most 10 | 1.263 to 2.236 | | | pump bench in the CI run of 0037704, merged extraction |
+| pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench in the CI run of 3d4eea8, signoff's extraction |
 | pump_slope (%), 20 samples | at most 10 | 1.291 to 2.266 | | | eb9525a, schematic |
-| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench in the CI run of 3d4eea8, extracted pump |
+| ref_spur (dBc) | at most -45 | -63.41 | -66.30 | -60.57 | spur bench in the CI run of 0037704, merged extraction |
+| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench in the CI run of 3d4eea8, signoff's extraction |
 | ref_spur (dBc) | at most -45 | -63.67 | -67.56 | -60.55 | eb9525a, schematic |
-| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench in the CI run of 3d4eea8, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 8.03 | 6.87 | 8.48 | spur bench in the CI run of 0037704, merged extraction |
+| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench in the CI run of 3d4eea8, signoff's extraction |
 | gating_gain (dB), stretch | at least 6 | 8.22 | 7.78 | 8.27 | eb9525a, schematic |
-| lock_count | at most 0 | 0 | 0 | 0 | loop bench in the CI run of 3d4eea8, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench in the CI run of 3d4eea8, extracted pump |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench in the CI run of 3d4eea8, transistor run, signoff's extraction |
+| lock_correction | 0.5 to 2.0 | 0.987 | 1.011 | 1.019 | loop bench in the CI run of 0037704, merged extraction |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench in the CI run of 3d4eea8, signoff's extraction |
 | lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | eb9525a, schematic |
-| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench in the CI run of 3d4eea8 against the model, extracted pump |
+| model_match (%) | at most 20 | 1.69 | 5.01 | 1.04 | loop bench in the CI run of 0037704 against the model, merged extraction |
+| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench in the CI run of 3d4eea8 against the model, signoff's extraction |
 | model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | eb9525a, schematic |
-| power (mW) | at most 50 | 21.18 | | | loop bench in the CI run of 3d4eea8, transistor run, extracted pump |
+| power (mW) | at most 50 | 21.06 | | | loop bench in the CI run of 0037704, transistor run, merged extraction |
+| power (mW) | at most 50 | 21.18 | | | loop bench in the CI run of 3d4eea8, transistor run, signoff's extraction |
 
 Magic's extraction gives the two dummy switches MNDD and MHDU, whose source and drain are one net,
 a junction area equal to that net's Metal1 area (40.6 and 31.9 um2). The merge gives them their
@@ -135,7 +147,7 @@ signoff's extraction of the former layout, and the former layout extracted the s
 1.150 % (a hand run of the cp bench), so the preset cascode added for the railed stress moved it
 by nothing that shows.
 
-![Layout of cp, make layout (build/layout/cp.gds), 85.3 x 98.7 um](doc/plots/cp_layout.png)
+![Layout of cp at commit 0037704, make layout-plot from build/layout/cp.gds, 85.3 x 98.7 um](doc/plots/cp_layout.png)
 
 ## Loop bench
 
@@ -284,30 +296,37 @@ shared, held to the cores named with `taskset`:
 | eb9525a | 2 | 94 | 173 | SIGNOFF OPEN |
 | 6397c3e | 4 | 76 | 246 | SIGNOFF FAIL: the model bench stopped at tt and ss_hot on the extracted pump (fixed in 3d4eea8) |
 | 3d4eea8 | 4 | 79 | 258 | cp SIGNOFF PASS, sikor SIGNOFF OPEN, 4 of 4 faults caught |
+| 0037704 | 4 | 76 | 213 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (5 rows pending), 4 of 4 faults caught |
 
-In the run of 3d4eea8 the build and tests took about 3 minutes, signoff/cp.toml 6 minutes, the
-spec check of signoff/sikor.toml 63 minutes and its faults 8. Each bench's wall time a run there,
-with four runs at once:
+In the run of 0037704 the build and tests took about 4 minutes, signoff/cp.toml 4 minutes, the
+spec check of signoff/sikor.toml 65 minutes and its faults 5. Each bench's wall time a run there,
+with four runs at once, beside the run of 3d4eea8:
 
-| Bench | Wall time a run (min) | Runs in CI |
-|---|---|---|
-| cp (signoff/cp.toml) | 5.7 | 3 |
-| coil | 0.01 | 1 |
-| vco | 5.4 | 3 |
-| divider | 2.8 | 5: three corners, tt at -40 and 125 C |
-| pump | 3.6 | 23: three corners and 20 samples |
-| outbuf | 0.05 | 3 |
-| spur | 3.6 | 3 |
-| model | 5.0 | 3 |
-| logic | 2.0 | 1 |
-| loop, as in CI | 26.1 | 3 |
-| faults: layout, pump, model, logic | LVS of the patched layout, serial runs of those benches | 1, 3, 1, 1 |
+| Bench | Wall time a run, 0037704 (min) | Wall time a run, 3d4eea8 (min) | Runs in CI |
+|---|---|---|---|
+| cp (signoff/cp.toml) | 3.0 | 5.7 | 3 |
+| coil | 0.01 | 0.01 | 1 |
+| vco | 5.5 | 5.4 | 3 |
+| divider | 2.6 | 2.8 | 5: three corners, tt at -40 and 125 C |
+| pump | 1.7 | 3.6 | 23: three corners and 20 samples |
+| outbuf | 0.1 | 0.05 | 3 |
+| spur | 2.5 | 3.6 | 3 |
+| model | 3.8 | 5.0 | 3 |
+| logic | 1.7 | 2.0 | 1 |
+| flow | 41.1 | | 1 |
+| loop, as in CI | 20.7 | 26.1 | 3 |
+| faults: layout, pump, model, logic | 5 minutes together | 8 minutes together | 1, 3, 1, 1 |
 
-The drawn pump added most of the rise from 173 to 258 CPU-minutes: the cp bench (17), the pump
-bench at more than twice its schematic cost a run (82 against 35), and a few minutes each in the
-loop, spur and model benches. That is far above the 150 core-minutes that a two-core CI machine
-allows in its 120 minutes, and the settling run to lock would add 36 to 50 core-minutes a corner,
-so it stays outside CI (ci-time on the pending list).
+The times a run come from the run folders' file times. The vco, divider, model and loop benches
+run two ngspice runs at once of their own, so their core time is up to twice their wall time.
+
+The drawn pump had raised the CPU time from 173 to 258 minutes, most of it in the pump bench,
+because signoff's extraction keeps every finger as a device. With the fingers merged
+(Drawn charge pump) the pump bench runs as fast as on the schematic, and the loop, spur, model and
+cp benches gain too. The flow bench then adds about 40 minutes of one core, most of it detailed
+route. At 213 CPU-minutes the run is still far above the 150 core-minutes that a two-core CI
+machine allows in its 120 minutes, and the settling run to lock would add 15 to 20 core-minutes a
+corner, so it stays outside CI (ci-time on the pending list, doc/failures/ci.md).
 
 Outside CI, the runs in Loop to lock took 45 to 62 minutes of wall time a corner, the crossing
 corners 37 core-minutes (`make crossings`, note Crossing corners), and `make divider-range` about
@@ -315,6 +334,20 @@ corners 37 core-minutes (`make crossings`, note Crossing corners), and `make div
 transistor deck) had used 3 hours 20 minutes of CPU on one core without finishing when it was
 stopped, so it gives no lock time. At about 3 s a simulated ns it needs about 3 hours for the
 settling alone.
+
+## Release check
+
+`signoff run --release` applies the release bars, under which an open item fails. It ran once
+on each configuration on the tree of commit 0037704 (the working tree of this checkout, four cores
+each, beside the CI run):
+
+- signoff/cp.toml ended SIGNOFF PASS: DRC clean, LVS with 71 devices and 21 ports, cp_slope at
+  most 1.151 %, and the layout fault caught.
+- signoff/sikor.toml ended SIGNOFF FAIL after 71 minutes, because its spec check holds five rows
+  that are open on the pending list: bandwidth (1.376 MHz at ff_cold against 1.5), lock_typ, lock
+  and channel (no lock in the 0.3 us settling run), and logic_power (3.2561 mW against 3). Its other
+  26 rows, the goal (total power 24.316 mW) and its three faults passed. No row carries an
+  out_of_reach record, so none of them may stand at a release.
 
 ## Repository
 

@@ -35,7 +35,7 @@ Limits are read from the locked limits and from the project's own rows in the si
 
 ## Results
 
-Figures from the schematic, 2026-12-21, the working tree of commit bfaf7de, with uncommitted changes, from `make crossings` (17 of 17 planned runs, 17.7 min of wall time and 40.6 core-minutes, up to 3 ngspice runs at once).
+Figures from the schematic, 2026-12-21, from `make crossings` on the working tree that became commit 0037704 (its cells, benches and netlists were as committed; the flow settings and notes changed afterwards) (17 of 17 planned runs, 17.7 min of wall time and 40.6 core-minutes, up to 3 ngspice runs at once).
 
 | Bench | slow_cold | fast_hot_low | fast_mos_slow_passives | slow_mos_fast_passives | tt |
 |---|---|---|---|---|---|

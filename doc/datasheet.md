@@ -129,45 +129,47 @@ en low resets everything at any time, including lol.
 
 ## Results
 
-The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit 3d4eea8, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
+The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit 0037704, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
 
 | Row, figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| freq_low, lowest band at vmid (GHz) | at most 2.40 | 2.2390 | 2.1374 | 2.3556 | vco bench, schematic |
-| freq_high, highest band at vmid (GHz) | at least 2.52 | 2.6790 | 2.5636 | 2.8063 | vco bench, schematic |
-| band_overlap (%) | at least 20 | 61.4 | 40.0 | 75.3 | vco bench, schematic |
+| freq_low, lowest band at vmid (GHz) | at most 2.40 | 2.2390 | 2.1367 | 2.3567 | vco bench, schematic |
+| freq_high, highest band at vmid (GHz) | at least 2.52 | 2.6791 | 2.5626 | 2.8081 | vco bench, schematic |
+| band_overlap (%) | at least 20 | 61.4 | 40.9 | 77.3 | vco bench, schematic |
 | coil_q, at 2.46 GHz | 10 to 12 | 10.95 | | | coil bench, pi model |
-| vco_drift (ppm/K), project row | -15 to 15 | -0.5 | -4.8 | 5.4 | vco bench at -40 and 125 C, schematic |
-| bias_icp_r1 (%), project row | at most 5 | 1.20 | 3.38 | 4.73 | vco bench, schematic |
-| retime_margin (ps) | at least 80 | 137.5 | 86.9 | 141.7 | divider bench, schematic |
-| retime_margin_temp (ps), project row | at least 80 | 138.9 at -40 C, 108.0 at 125 C | | | divider bench, schematic |
-| pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench, extracted pump |
-| pump_slope (%), 20 mismatch samples | at most 10 | 1.212 to 2.051 | | | pump bench, extracted pump |
-| cp_slope (%), drawn pump alone | at most 10 | 0.837 | 0.743 | 1.013 | cp bench (signoff/cp.toml), extracted |
-| ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench, extracted pump |
-| gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench, extracted pump |
-| jitter (ps rms, 10 kHz to 50 MHz), estimate | at most 2.0 | 1.734 | 1.463 | 1.735 | model |
-| bandwidth (MHz) | 1.5 to 2.5 | 1.642 | 2.345 | 1.575 | model |
-| peaking (dB) | at most 2.0 | 1.621 | 1.427 | 1.829 | model |
-| temp_ramp, least headroom (mV) | at least 0 | 53.8 | 71.1 | 71.5 | model |
-| relock (us) | at most 8 | 6.75 | 7.29 | 5.16 | model |
-| frac_spur (dBc), stretch | at most -45 | -58.21 | -65.01 | -62.57 | model |
+| vco_drift (ppm/K), project row | -15 to 15 | 0.1 | -3.8 | 4.9 | vco bench at -40 and 125 C, schematic |
+| bias_icp_r1 (%), project row | at most 5 | 1.33 | 2.63 | 3.95 | vco bench, schematic |
+| retime_margin (ps) | at least 80 | 131.7 | 104.6 | 135.9 | divider bench, schematic |
+| retime_margin_temp (ps), project row | at least 80 | 135.6 at -40 C, 117.1 at 125 C | | | divider bench, schematic |
+| pump_slope_pvt (%) | at most 10 | 1.755 | 1.042 | 1.441 | pump bench, extracted pump |
+| pump_slope (%), 20 mismatch samples | at most 10 | 1.263 to 2.236 | | | pump bench, extracted pump |
+| cp_slope (%), drawn pump alone | at most 10 | 1.151 | 0.903 | 0.806 | cp bench (signoff/cp.toml), extracted |
+| ref_spur (dBc) | at most -45 | -63.41 | -66.30 | -60.57 | spur bench, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 8.03 | 6.87 | 8.48 | spur bench, extracted pump |
+| jitter (ps rms, 10 kHz to 50 MHz), estimate | at most 2.0 | 1.714 | 1.463 | 1.798 | model |
+| bandwidth (MHz) | 1.5 to 2.5 | 1.622 | 2.411 | 1.376, missed | model |
+| peaking (dB) | at most 2.0 | 1.628 | 1.464 | 1.975 | model |
+| temp_ramp, least headroom (mV) | at least 0 | 53.5 | 88.7 | 52.3 | model |
+| relock (us) | at most 8 | 6.74 | 7.27 | 5.21 | model |
+| frac_spur (dBc), stretch | at most -45 | -61.99 | -65.09 | -57.75 | model |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench, transistor and settling runs, extracted pump |
-| model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench, 0.3 us settling run against the model, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.987 | 1.011 | 1.019 | loop bench, transistor and settling runs, extracted pump |
+| model_match (%) | at most 20 | 1.69 | 5.01 | 1.04 | loop bench, 0.3 us settling run against the model, extracted pump |
 | lock_typ, lock (us) | at most 5 | 3.180 | 2.710 | 1.930 | loop bench to lock outside sign-off, schematic pump (below) |
 | channel (ppm) | at most 10 | 0.220 | 1.196 | 0.969 | loop bench to lock outside sign-off, schematic pump (below) |
-| power (mW) | at most 50 | 21.18 | | | loop bench, transistor run, extracted pump |
+| power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
 | out_swing (% of VDD) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
 | logic_failures | at most 0 | 0 | | | logic bench, RTL in Icarus |
-| flow_setup, flow.setup_slack_ns (ns) | at least 0 | see the flow bench | | | OpenROAD flow |
-| flow_hold, flow.hold_slack_ns (ns) | at least 0 | see the flow bench | | | OpenROAD flow |
-| flow_violations, flow.violations | at most 0 | see the flow bench | | | OpenROAD flow |
-| logic_power, flow.power_mw (mW) | at most 3 | see the flow bench | | | OpenROAD flow |
-| total_power_mw, power + flow.power_mw (mW) | at most 50 | see the flow bench | | | goal, 21.18 mW and the flow's figure |
+| flow_setup, flow.setup_slack_ns (ns) | at least 0 | 0.5348 | | | flow bench, routed logic, slow library corner |
+| flow_hold, flow.hold_slack_ns (ns) | at least 0 | 0.0622 | | | flow bench, routed logic, fast library corner |
+| flow_violations, flow.violations | at most 0 | 0 | | | flow bench, routed logic |
+| logic_power, flow.power_mw (mW) | at most 3 | 3.2561, missed | | | flow bench, typical library corner, locked-loop activity |
+| total_power_mw, power + flow.power_mw (mW) | at most 50 | 24.316 | | | goal |
 
-The sign-off run stops the loop's settling run after 0.3 us, so it prints no lock time or channel error. Those rows come from hand runs of the loop bench to lock (`SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner CORNER -j 1`, as `make loop-lock` runs it) with the schematic pump, before the pump was drawn: at tt and ff_cold on commit eb9525a, at ss_hot on the working tree between commits 1705cc1 and 7a28a90. The same runs read 21.17, 21.10 and 22.79 mW in their transistor runs.
+The bandwidth at ff_cold is taken at the hot end of the temperature ramp after a calibration at -40 C, and it misses because the calibration picks too low a pump current there (Known limitations). The logic power misses by 0.26 mW, most of it on the clock pins of its 342 flip-flops.
+
+The sign-off run stops the loop's settling run after 0.3 us, so it prints no lock time or channel error. Those rows come from hand runs of the loop bench to lock (`SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner CORNER -j 1`, as `make loop-lock` runs it) with the schematic pump, before the pump was drawn: at tt and ff_cold on commit eb9525a, at ss_hot on the working tree between commits 1705cc1 and 7a28a90. The same runs read 21.17, 21.10 and 22.79 mW in their transistor runs, before the bias cell's rework.
 
 ### Gated against ungated offset
 
@@ -175,17 +177,17 @@ The spur bench runs refdiv2, the PFD, the pump and the filter in their locked st
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ref_spur_dbc, offset gated (dBc) | -63.28 | -66.51 | -60.57 |
-| ungated_spur_dbc, steady offset of equal average current (dBc) | -55.36 | -59.69 | -52.20 |
-| gating_gain_db (dB) | 7.92 | 6.82 | 8.37 |
+| ref_spur_dbc, offset gated (dBc) | -63.41 | -66.30 | -60.57 |
+| ungated_spur_dbc, steady offset of equal average current (dBc) | -55.38 | -59.42 | -52.09 |
+| gating_gain_db (dB) | 8.03 | 6.87 | 8.48 |
 
-Every figure is from the spur bench on the extracted pump in the sign-off run of 3d4eea8. The README keeps the gated spur and the gating gain from that run but not the ungated spur, so the ungated row is computed here as their sum, because the bench defines gating_gain_db as the ungated spur less the gated one.
+Every figure is from the spur bench on the extracted pump in the sign-off run of 0037704, which prints all three.
 
 ### Plots
 
 ![Tuning of the 16 bands at tt](plots/tuning_tt.png)
 
-Tuning of the 16 bands at tt, from a `signoff sim` run of the vco bench at commit 1776cc3 (schematic). The vco, coil, vcobuf and bias netlists are the same in 3d4eea8, because the sheets redrawn since were compared equal to their former netlists (doc/schematics.md).
+Tuning of the 16 bands at tt, from a `signoff sim` run of the vco bench at commit 1776cc3 (schematic). The vco, coil and vcobuf netlists are the same in 0037704, because the sheets redrawn since were compared equal to their former netlists (doc/schematics.md), but the bias cell has been reworked since, which moves VBVAR by up to 14 mV at the corners and by under 2 mV at tt, so the plot is not redrawn.
 
 ![Lock transient of the settling run at tt](plots/lock_tt.png)
 
@@ -197,11 +199,11 @@ Phase noise by source at tt, a model estimate from a `signoff sim` run of the mo
 
 ![Layout of the charge pump](plots/cp_layout.png)
 
-The charge pump as drawn by `layout/cp.tcl` and plotted by `make layout-plot` (`layout/plot.py`), committed with the layout script in 58f6e26 (drawn layout, no simulation). The script is unchanged in commit 3d4eea8, whose sign-off run found no DRC violation and an LVS match of 70 devices and 21 ports.
+The charge pump as drawn by `layout/cp.tcl` and plotted by `make layout-plot` (`layout/plot.py`), from the layout of commit 0037704, which holds the preset cascode MNSPC (drawn layout, no simulation). A release run of signoff/cp.toml on that layout found no DRC violation and an LVS match of 71 devices and 21 ports.
 
 ## Area
 
-The charge pump is the one drawn block. Its layout covers 8425 um2 (85.3 x 98.7 um, cp.area_um2 in the sign-off run of 3d4eea8). Every other block is an estimate from its schematic netlist, made by `layout/area_estimate.py` with these rules:
+The charge pump is the one drawn block. Its layout covers 8425 um2 (85.3 x 98.7 um, cp.area_um2 in the sign-off run of 0037704). Every other block is an estimate from its schematic netlist, made by `layout/area_estimate.py` with these rules:
 
 - a MOS device covers its finger width times the gate lengths plus a 0.5 um contacted diffusion strip beside each finger and one more at the end,
 - an rppd covers w times l plus a 1 um contact head at each end,
@@ -228,7 +230,7 @@ For wiring and spacing we multiply the MOS, rppd and HBT area by 3.2, the ratio 
 | cml2cmos | 2 | 241 | estimate, both |
 | sum | | 276770 | about 0.28 mm2 |
 
-The sum leaves out the logic, whose area comes from the OpenROAD flow, and the wiring between blocks. The filter's C1 and the coil make up four fifths of it. The table was printed by `python3 layout/area_estimate.py --drawn cp=8425` on the schematic netlists of commit 3d4eea8 (`make netlists`).
+The sum leaves out the logic, whose area comes from the OpenROAD flow, and the wiring between blocks. The filter's C1 and the coil make up four fifths of it. The table was printed by `make area` (`python3 layout/area_estimate.py --drawn cp=8425`) on the schematic netlists of commit 0037704.
 
 ## Known limitations
 

@@ -78,7 +78,7 @@ The power session redefines div at 10 ns, because the divider runs at the refere
 
 ## Results
 
-The figures below come from a whole run of the flow with the settings of `flow/config.mk` and the constraints of `flow/sikor_logic.sdc` as committed (ORFS `make ... finish` with NUM_CORES=1 in a scratch work folder, then the report sessions of `flow/report.tcl` and `flow/figures.py` exactly as `flow/run.sh` calls them). The sign-off run of the flow bench repeats them.
+The figures below come from a whole run of the flow with the settings of `flow/config.mk` and the constraints of `flow/sikor_logic.sdc` as committed (ORFS `make ... finish` with NUM_CORES=1 in a scratch work folder, then the report sessions of `flow/report.tcl` and `flow/figures.py` exactly as `flow/run.sh` calls them). The flow bench in the whole CI run of commit 0037704 printed the same four figures, in 41 minutes of one core.
 
 | Figure | Value | Limit | Corner |
 |---|---|---|---|

@@ -24,3 +24,5 @@ The same change set adds the flow bench, whose detailed route alone takes about 
 - the cp configuration, the faults and the build and tests, about 20.
 
 That is over 200 core-minutes before the settling run to lock (15 to 20 more a corner), and none of these runs can shrink further without moving its figures (pump bench cost note, Settling run too costly for CI at three corners). The item stays open as out of reach, with the CI run's own figures in the README.
+
+The whole `bash .ci/run` of commit 0037704 on a fresh clone with an empty HOME, held to four cores, then took 76 minutes of wall time and 213 minutes of CPU time, against 79 and 258 for commit 3d4eea8. A pump bench run took 1.7 minutes there against 3.6, a loop bench run 20.7 against 26.1, and the flow bench 41.1 minutes of one core (README, Run time).
