@@ -52,11 +52,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp.tcl </dev/null
 	@test -s build/layout/cp.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
-	$(PYTHON) layout/merge_parallel.py build/layout/cp_magic.spice build/layout/cp_extracted.spice
+	$(PYTHON) -m layout.merge_parallel build/layout/cp_magic.spice build/layout/cp_extracted.spice
 
 # Block areas from the schematic netlists, the drawn pump at its layout's area
 area: netlists
-	$(PYTHON) layout/area_estimate.py --drawn cp=8425
+	$(PYTHON) -m layout.area_estimate --drawn cp=8425
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py

@@ -283,7 +283,7 @@ def execute(case, bench, range_ends, schematic, folder):
             command = bench.command
         else:
             (folder / "run.sp").write_text(deck_run((ROOT / bench.deck).read_text()))
-            (folder / ".spiceinit").write_text(spice.spiceinit())
+            spice.write_spiceinit(folder)
             command = f"cd {folder} && ngspice -b run.sp"
     except (OSError, CrossingError) as error:
         run.message = str(error)

@@ -698,15 +698,11 @@ def filter_model(values, frequency):
     return output * third / (values["R3"] + third) * (1 / (s * values["CP"])) / port
 
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def spice_number(text):
-    """A SPICE number with its scale suffix (1.5u, 30e-6, 5f, 2meg)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ModelBenchError(f"unreadable number {text!r}")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+    try:
+        return spice.number(text)
+    except spice.NumberError as error:
+        raise ModelBenchError(str(error)) from None
 
 
 def device_values(line):

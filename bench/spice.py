@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import tempfile
 
@@ -15,6 +16,22 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 class SimulationError(RuntimeError):
     pass
+
+
+class NumberError(ValueError):
+    pass
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
+def number(text):
+    """A SPICE number with its scale suffix (1.5u, 30e-6, 5f, 2meg)."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise NumberError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def spiceinit():

@@ -1,8 +1,9 @@
 import argparse
 import math
 import pathlib
-import re
 import sys
+
+from bench import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlist"
@@ -32,11 +33,6 @@ COPIES = {"div23_tspc": 3, "cml2cmos": 2}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SKIPPED = {"cparasitic"}          # estimated wire loads, no device
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-
-
 class AreaError(ValueError):
     pass
 
@@ -44,11 +40,10 @@ class AreaError(ValueError):
 # PARSING
 
 def value(text):
-    """SPICE number with an optional scale suffix."""
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise AreaError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice.number(text)
+    except spice.NumberError as error:
+        raise AreaError(str(error)) from None
 
 
 def elements(path):

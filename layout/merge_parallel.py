@@ -4,9 +4,10 @@ import re
 import sys
 from collections import defaultdict
 
+from bench import spice
+
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)\s+(.*)$")
 AREAS = ("ad", "as", "pd", "ps")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class NetlistError(Exception):
@@ -14,10 +15,10 @@ class NetlistError(Exception):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text, re.I)
-    if not match:
-        raise NetlistError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return spice.number(text)
+    except spice.NumberError as error:
+        raise NetlistError(str(error)) from None
 
 
 def parameters(text):
@@ -122,7 +123,7 @@ def main(source, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: merge_parallel.py SOURCE TARGET")
+        sys.exit("usage: python3 -m layout.merge_parallel SOURCE TARGET")
     try:
         main(sys.argv[1], sys.argv[2])
     except (OSError, NetlistError) as error:

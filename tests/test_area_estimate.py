@@ -1,14 +1,11 @@
-import importlib.util
 import pathlib
 
 import pytest
 
+from layout import area_estimate
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "area"
-
-specification = importlib.util.spec_from_file_location("area_estimate", ROOT / "layout" / "area_estimate.py")
-area_estimate = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(area_estimate)
 
 
 def write(folder, text, name="block.spice"):

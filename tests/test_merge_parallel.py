@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import subprocess
 import sys
@@ -6,10 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from layout import merge_parallel
+
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("merge_parallel", ROOT / "layout" / "merge_parallel.py")
-merge_parallel = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(merge_parallel)
 
 CASE = ROOT / "tests" / "cases" / "extract" / "fingers.spice"
 
@@ -83,8 +81,8 @@ def test_garbled_size_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_parallel.py"),
+    result = subprocess.run([sys.executable, "-m", "layout.merge_parallel",
                              str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0 and "none.spice" in result.stderr
     assert not (tmp_path / "out.spice").exists()

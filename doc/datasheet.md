@@ -230,7 +230,7 @@ For wiring and spacing we multiply the MOS, rppd and HBT area by 3.2, the ratio 
 | cml2cmos | 2 | 241 | estimate, both |
 | sum | | 276770 | about 0.28 mm2 |
 
-The sum leaves out the logic, whose area comes from the OpenROAD flow, and the wiring between blocks. The filter's C1 and the coil make up four fifths of it. The table was printed by `make area` (`python3 layout/area_estimate.py --drawn cp=8425`) on the schematic netlists of commit 0037704.
+The sum leaves out the logic, whose area comes from the OpenROAD flow, and the wiring between blocks. The filter's C1 and the coil make up four fifths of it. The table was printed by `make area` (`python3 -m layout.area_estimate --drawn cp=8425`) on the schematic netlists of commit 0037704.
 
 ## Known limitations
 
