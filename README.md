@@ -37,6 +37,8 @@ at its own corners and the 20 pump samples. lock_typ, lock and channel come from
 Loop to lock, made before the pump was drawn, because CI stops the settling run before lock.
 Limits are the specification's; the model's figures are estimates from measured block figures,
 as the note Phase-domain model says. doc/datasheet.md gives the same results for an integrator.
+The range of the 20 pump samples is the least and greatest of their rows in that run's
+build/signoff/sikor/spec/values.csv, read afterwards.
 
 | Row | Limit | tt | ss_hot | ff_cold | Figure, netlist |
 |---|---|---|---|---|---|
@@ -317,7 +319,8 @@ with four runs at once, beside the run of 3d4eea8:
 | loop, as in CI | 20.7 | 26.1 | 3 |
 | faults: layout, pump, model, logic | 5 minutes together | 8 minutes together | 1, 3, 1, 1 |
 
-The times a run come from the run folders' file times. The vco, divider, model and loop benches
+The times a run were worked out afterwards by a hand script outside the repository, from the
+file times in each run folder of the clone's build/signoff (first file to last file written). The vco, divider, model and loop benches
 run two ngspice runs at once of their own, so their core time is up to twice their wall time.
 
 The drawn pump had raised the CPU time from 173 to 258 minutes, most of it in the pump bench,

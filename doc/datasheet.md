@@ -167,7 +167,7 @@ The figures below were printed by the whole sign-off run (`bash .ci/run`) of com
 | logic_power, flow.power_mw (mW) | at most 3 | 3.2561, missed | | | flow bench, typical library corner, locked-loop activity |
 | total_power_mw, power + flow.power_mw (mW) | at most 50 | 24.316 | | | goal |
 
-The bandwidth at ff_cold is taken at the hot end of the temperature ramp after a calibration at -40 C, and it misses because the calibration picks too low a pump current there (Known limitations). The logic power misses by 0.26 mW, most of it on the clock pins of its 342 flip-flops.
+The range of the 20 pump samples is the least and greatest of their rows in that run's build/signoff/sikor/spec/values.csv, read afterwards. The bandwidth at ff_cold is taken at the hot end of the temperature ramp after a calibration at -40 C, and it misses because the calibration picks too low a pump current there (Known limitations). The logic power misses by 0.26 mW, most of it on the clock pins of its 342 flip-flops.
 
 The sign-off run stops the loop's settling run after 0.3 us, so it prints no lock time or channel error. Those rows come from hand runs of the loop bench to lock (`SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner CORNER -j 1`, as `make loop-lock` runs it) with the schematic pump, before the pump was drawn: at tt and ff_cold on commit eb9525a, at ss_hot on the working tree between commits 1705cc1 and 7a28a90. The same runs read 21.17, 21.10 and 22.79 mW in their transistor runs, before the bias cell's rework.
 

@@ -61,6 +61,13 @@ From `signoff sim` (schematic, every count right and no runt in every run). Befo
 - The margins move by at most 1 ps, and the setup margins at 2.40 GHz by up to 3 ps, which never set margin_ps. The divider delay grows by about 2 ps with the longer steps.
 - fast_hot_low misses the 80 ps of retime_margin by 15 ps on setup, as described in crossings.md. With rshunt = 1e7 it read 75.5 ps, because of the larger bias currents.
 
+## Models missing in a run at 125 C
+
+A `signoff sim` of the divider bench at tt failed once in its 125 C run with ngspice's "Unable to find definition of model ... res_rppd", while the same deck ran by hand.
+
+- Cause: the bench runs its two frequencies in two threads in one folder, and `spice.run` rewrote `.spiceinit` before every deck. An ngspice that started while the other thread had just truncated the file loaded no models.
+- Fix: `spice.write_spiceinit` writes the file only when its text differs, through a temporary file and a rename, so a reader sees the old file or the new one whole. bench/crossings.py uses the same helper. The failure was not reproduced on purpose after the fix; the whole CI run of 0037704 ran the divider bench at five corners and temperatures without it.
+
 ## Open items
 
 - At 3.1 core-minutes a run the bench meets its CI share on this machine at a load average up to about 6, but a run under heavier load, like the 10.4-minute one, would still exceed it. The divider runs are now 85 % of the time.

@@ -117,4 +117,11 @@ At ss_hot the held pass ran on band 11, which the vco bench's search chose at vm
 
 lock_typ, lock and channel need the settling run to go on past lock and through the 1 us channel window, about 4 to 6 us a corner. Attempt 1 was the whole transistor run above, and attempt 2 the two-run scheme with the behavioural oscillator and divider, which locked at every corner outside CI (README, Loop to lock) but costs too much for CI (Settling run too costly for CI at three corners). As attempt 3 the benches now simulate the drawn pump with its parallel fingers merged (layout failures, Merged extraction for the benches), which halved the pump bench.
 
-In a loop bench run at tt with the merged pump (`signoff sim signoff/sikor.toml loop --corner tt -j 1`, run folder outside the repository, before this session's bias, retiming and refdiv2 changes were complete), the settling deck took 117 s of analysis for its 389 ns, about 0.30 s a simulated ns, and the whole transistor deck 556 s for 192 ns. Lock and its window at the three corners would therefore add about 4.2, 3.6 and 3.0 us of settling, about 20, 18 and 15 core-minutes, on top of the CI run that already exceeds the 150 core-minutes of the budget (README, Run time). We see no further cut in the settling deck that keeps its edges (tolerances in attempt 2 moved them by 14 to 30 ps), so the three rows stay pending, with their figures from `make loop-lock` outside CI.
+In a loop bench run at tt with the merged pump (`signoff sim signoff/sikor.toml loop --corner tt -j 1`, run folder outside the repository, before this session's bias, retiming and refdiv2 changes were complete), the settling deck's log gave 117 s of "Total analysis time" for its 389 ns of transient (the stop time of its tran line), about 0.30 s a simulated ns, and the whole transistor deck's log 556 s for 192 ns. The ratio and the core-minutes below were worked out by hand from those lines. Lock and its window at the three corners would therefore add about 4.2, 3.6 and 3.0 us of settling, about 20, 18 and 15 core-minutes, on top of the CI run that already exceeds the 150 core-minutes of the budget (README, Run time). We see no further cut in the settling deck that keeps its edges (tolerances in attempt 2 moved them by 14 to 30 ps), so the three rows stay pending, with their figures from `make loop-lock` outside CI.
+
+## Divider delay wrapped at ss_hot (open)
+
+In the whole CI run of commit 0037704 the loop bench printed divider_delay_ps = 6.3 at ss_hot, where it printed 355.8 and 308.6 ps at tt and ff_cold and the divider bench of the same run read div_delay_ps = 374.4 at ss_hot (schematic divider, extracted pump).
+
+- Cause: `probe` in bench/loop.py takes the delay from the last divider edge before the release back to the oscillator edge just before it. Once the retiming delay exceeds one oscillator period (411 ps at 2.433 GHz), that edge is the next oscillator edge, and the delay wraps. The reworked retime_cml delays DIV by up to 14 ps more (Crossing-corner failures), which probably took ss_hot past the period; no kept run printed the loop bench's delay at ss_hot before that change. The wrapped delay feeds the settling run's stand-in divider, which therefore ran about one period short; model_match still read 5.01 % there.
+- Proposed fix: take the launching oscillator edge from a window about the divider bench's delay instead of the nearest one before. It changes the settling run at ss_hot, so it needs a whole CI run, and it is not made yet (loop-divider-delay on the pending list).
