@@ -307,3 +307,10 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - dn is also sampled on up's rising edge.
      - Logic bench: an early divider edge after offset enable.
      - covered
+   * - D24
+     - The pump's cascode bias loop had no start-up path, so from en low its UP current took
+       700 us to reach half at ss, -40 C.
+     - moderate
+     - Start-up MPSU pulls VBPC down while VBP sits low.
+     - Rows pump_startup and pump_startup_cold (startup bench).
+     - covered

@@ -145,8 +145,8 @@ island 2 0.25 VLO PLOB OUT PMIDB VMID
 island 2 0.25 OUT PHIB VHI
 
 # UP SWITCH, UP SOURCES AND CASCODES
-# MPUP in two halves around MPREF, MPM2 and MPM3, with dummies at both ends. Each
-# cascode sits in a well of its own, tied to its source.
+# MPUP in two halves around MPREF, MPM2 and MPM3, with dummies at both ends, and the
+# start-up MPSU past them. Each cascode sits in a well of its own, tied to its source.
 row pcas
 group hvp VCC
 island 8 0.4 {*}[shared UPB VCC SU VCC SU VCC SU VCC SU VCC] VSS SPR
@@ -162,6 +162,7 @@ island 8 0.25 SPR2 VBP RC2
 island 8 0.25 RC3 VBP SPR3
 island 8 0.25 {*}[shared VBP UC SU UC SU UC]
 island 8 0.25 VCC VCC VCC
+island 1 0.5 VBPC VBP VSS
 
 group p UC
 island 8 0.25 {*}[shared VBPC OUT UC OUT UC OUT UC OUT UC OUT]

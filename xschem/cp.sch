@@ -71,6 +71,24 @@ N 1000 210 1000 260 {}
 N 1000 180 1040 180 {}
 N 680 260 1040 260 {}
 C {lab_pin.sym} 680 260 0 0 {name=l5 sig_type=std_logic lab=VSS}
+T {START-UP} 1080 -220 0 0 0.4 0.4 {}
+T {MPSU: start-up. The
+cascode loop has a zero-
+current state, where VBP
+falls to VSS and MPSU pulls
+VBPC down. Once up, VBP sits
+0.11 V or more above VBPC,
+so MPSU is off (below 1 nA).
+1u/0.5u: a 5 to 21 uA kick} 1080 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 160 0 0 {name=MPSU l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1110 160 1160 160 {}
+C {lab_pin.sym} 1110 160 0 0 {name=l90 sig_type=std_logic lab=VBP}
+N 1200 70 1200 130 {}
+C {lab_wire.sym} 1200 100 0 0 {name=l91 sig_type=std_logic lab=VBPC}
+N 1200 190 1200 260 {}
+N 1040 260 1200 260 {}
+N 1200 160 1240 160 {}
+N 1240 0 1240 160 {}
 T {CURRENT DAC} 20 280 0 0 0.4 0.4 {}
 T {MNIB: IB diode, 21 units of
 0.5/4 um in strong inversion,
