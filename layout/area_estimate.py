@@ -20,7 +20,7 @@ COIL_SPACE = 2.1
 COIL_KEEPOUT = 50.0               # free ring around the coil, each side
 
 # ALLOWANCES
-# The drawn pump covers 8425 um2 against 2594 um2 of MOS by these rules, because every device
+# The drawn pump covers 8425 um2 against 2606 um2 of MOS by these rules, because every device
 # group sits in its own guard ring and every net has its own Metal2 track. Blocks drawn the same
 # way are taken at that ratio. MIM arrays pack closely and only get room for their plates'
 # spacing and feeds.

@@ -14,7 +14,7 @@ def stand_ins(tau, pump):
     """A bias whose IB_CP follows EN through an RC of tau, and a pump given as its body."""
     return "\n".join([
         f".subckt bias {BIAS_PORTS}",
-        f"Rb EN IB_CP 10k",
+        "Rb EN IB_CP 10k",
         f"Cb IB_CP VSS {tau / 10e3}",
         "Rmid VDD VMID 10k", "Rlo VMID VLO 10k", "Rhi VLO VHI 10k", "Rend VHI VSS 10k",
         "Rvar VDD VBVAR 10k",
@@ -50,17 +50,11 @@ def test_slow_bias_takes_the_long_run(tmp_path):
     assert figures(log)["startup_ns"] == pytest.approx(10e3 * math.log(2), rel=0.02)
 
 
-def test_pump_sinking_gives_no_figure(tmp_path):
+@pytest.mark.parametrize("pump", ["Gup OUT VSS IB VSS 1m", "Gup VCC UP IB VSS 1m"],
+                         ids=["pump sinking", "output not connected"])
+def test_no_current_into_out_gives_no_figure(tmp_path, pump):
     try:
-        log = run_bench(tmp_path, 100e-9, "Gup OUT VSS IB VSS 1m")
-    except spice.SimulationError:
-        return
-    assert "startup_ns" not in figures(log)
-
-
-def test_output_not_connected_gives_no_figure(tmp_path):
-    try:
-        log = run_bench(tmp_path, 100e-9, "Gup VCC UP IB VSS 1m")
+        log = run_bench(tmp_path, 100e-9, pump)
     except spice.SimulationError:
         return
     assert "startup_ns" not in figures(log)

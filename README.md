@@ -32,7 +32,7 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 
 The charge pump is drawn, and every bench that holds it simulates its extracted netlist
 (extracted pump below); the other blocks are schematics. Every figure except lock_typ, lock and
-channel was printed by the whole `bash .ci/run` of commit 0037704 (Run time), which runs each row
+channel was printed by the whole `bash .ci/run` of commit e8954b9 (Run time), which runs each row
 at its own corners and the 20 pump samples. lock_typ, lock and channel come from the hand runs in
 Loop to lock, made before the pump was drawn, because CI stops the settling run before lock.
 Limits are the specification's; the model's figures are estimates from measured block figures,
@@ -48,25 +48,27 @@ build/signoff/sikor/spec/values.csv, read afterwards.
 | coil_q | 10 to 12 | 10.95 | | | coil bench |
 | retime_margin (ps) | at least 80 | 131.7 | 104.6 | 135.9 | divider bench, schematic |
 | retime_margin_temp (ps), project row | at least 80 | -40 C: 135.6, 125 C: 117.1 | | | divider bench, schematic |
-| ref_spur (dBc) | at most -45 | -63.41 | -66.30 | -60.57 | spur bench, extracted pump |
-| ungated spur (dBc), printed only | | -55.38 | -59.42 | -52.09 | spur bench, steady offset of equal average current, extracted pump |
-| gating_gain (dB), stretch | at least 6 | 8.03 | 6.87 | 8.48 | spur bench, extracted pump |
-| pump_slope (%), 20 samples | at most 10 | 1.263 to 2.236 | | | pump bench, extracted pump |
-| pump_slope_pvt (%) | at most 10 | 1.755 | 1.042 | 1.441 | pump bench, extracted pump |
-| cp_slope (%), drawn pump alone | at most 10 | 1.151 | 0.903 | 0.806 | cp bench (signoff/cp.toml), extracted |
-| jitter (ps), estimate | at most 2.0 | 1.714 | 1.463 | 1.798 | model, from block runs with the extracted pump |
+| ref_spur (dBc) | at most -45 | -63.42 | -66.31 | -60.57 | spur bench, extracted pump |
+| ungated spur (dBc), printed only | | -55.39 | -59.43 | -52.09 | spur bench, steady offset of equal average current, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 8.03 | 6.88 | 8.49 | spur bench, extracted pump |
+| pump_slope (%), 20 samples | at most 10 | 1.250 to 2.249 | | | pump bench, extracted pump |
+| pump_slope_pvt (%) | at most 10 | 1.762 | 1.051 | 1.440 | pump bench, extracted pump |
+| pump_startup (ns), project row | at most 500 | 149.4 | 213.1 | 108.8 | startup bench, extracted pump, from en low |
+| pump_startup_cold (ns), project row | at most 500 | ss, -40 C, 1.14 V: 186.8 | | | startup bench, extracted pump, from en low |
+| cp_slope (%), drawn pump alone | at most 10 | 1.154 | 0.911 | 0.887 | cp bench (signoff/cp.toml), extracted |
+| jitter (ps), estimate | at most 2.0 | 1.713 | 1.468 | 1.798 | model, from block runs with the extracted pump |
 | bandwidth (MHz) | 1.5 to 2.5 | 1.622 | 2.411 | 1.376, missed (pending) | model, from block runs with the extracted pump |
 | bandwidth_typ (MHz), project row for the filter fault | 1.5 to 2.5 | 1.622 | | | model |
 | peaking (dB) | at most 2.0 | 1.628 | 1.464 | 1.975 | model |
 | temp_ramp (mV) | at least 0 | 53.5 | 88.7 | 52.3 | model |
 | relock (us) | at most 8 | 6.74 | 7.27 | 5.21 | model |
-| frac_spur (dBc), stretch | at most -45 | -61.99 | -65.09 | -57.75 | model |
+| frac_spur (dBc), stretch | at most -45 | -62.00 | -65.18 | -57.77 | model |
 | lock_typ (us) | at most 5 | not measured in CI (pending); 3.180 in a 4.97 us run outside CI | | | loop bench, settling run, schematic pump |
 | lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.930 outside CI | loop bench, settling run, schematic pump |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.987 | 1.011 | 1.019 | loop bench, transistor and settling runs, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.010 | 1.019 | loop bench, transistor and settling runs, extracted pump |
 | channel (ppm) | at most 10 | not measured in CI; 0.220 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 0.969 outside CI | loop bench, settling run, schematic pump |
-| model_match (%) | at most 20 | 1.69 | 5.01 | 1.04 | loop bench against the model, 0.3 us settling run, extracted pump |
+| model_match (%) | at most 20 | 1.55 | 5.15 | 1.07 | loop bench against the model, 0.3 us settling run, extracted pump |
 | power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
@@ -90,7 +92,8 @@ strips inside their own guard ring: a ptap ring around every NMOS group, an ntap
 N-well, and a well of its own for the hv switch, each cascode and the logic. The UP source MPUP is
 split in two halves about its reference MPREF and the copies MPM2 and MPM3, and the DN source MNDN
 in two halves about the offset sink MNOF, the reference MNREF and MNB4, with dummies at both ends
-of each array. Every net runs on a Metal2 track in its row, and a Metal3 line joins a net's
+of each array. The start-up device MPSU, which takes the cascode bias loop out of its
+zero-current state after enable, sits in the UP array's well past its right dummy. Every net runs on a Metal2 track in its row, and a Metal3 line joins a net's
 tracks across rows. The design failures met on the way are in doc/failures/layout.md.
 
 `signoff/cp.toml` signs off the pump alone: the kit's KLayout DRC deck, an LVS match against the
@@ -109,47 +112,48 @@ it (Run time).
 
 | Figure | tt | ss_hot | ff_cold | Run, netlist |
 |---|---|---|---|---|
-| cp_slope (%), at most 10 | 1.151 | 0.903 | 0.806 | cp bench in the CI run of 0037704, merged extraction |
+| cp_slope (%), at most 10 | 1.154 | 0.911 | 0.887 | cp bench in the CI run of e8954b9, merged extraction |
+| cp_slope (%), at most 10 | 1.151 | 0.903 | 0.806 | cp bench in the CI run of 0037704, merged extraction, before MPSU |
 | cp_slope (%), at most 10 | 0.837 | 0.743 | 1.013 | cp bench in the CI run of 3d4eea8, signoff's extraction, before the preset cascode |
 | cp_slope (%), schematic | 0.617 | 0.666 | 1.832 | cp bench, hand run of `signoff sim signoff/cp.toml cp --schematic`, before the preset cascode |
-| drc, lvs | no violation, 71 devices and 21 ports match | | | CI run of 0037704 |
-| cp.area_um2 | 8425 (85.3 x 98.7 um) | | | CI run of 0037704 |
-| wiring (fF) | 959 | | | CI run of 0037704 |
+| drc, lvs | no violation, 72 devices and 21 ports match | | | CI run of e8954b9 |
+| cp.area_um2 | 8425 (85.3 x 98.8 um) | | | CI run of e8954b9 |
+| wiring (fF) | 962 | | | CI run of e8954b9 |
 
-The benches that hold the pump gave these figures on the extracted pump, beside the schematic's from the whole CI run of commit eb9525a. Between 3d4eea8 and 0037704 the extraction was merged and the bias cell, retime_cml, the refdiv2 strobe and the pump's preset cascode changed as well (doc/failures), so that pair of runs does not isolate the extraction:
+The benches that hold the pump gave these figures on the extracted pump, beside the schematic's from the whole CI run of commit eb9525a. Between 3d4eea8 and e8954b9 the extraction was merged and the bias cell, retime_cml, the refdiv2 strobe, the pump's preset cascode and its start-up device changed as well (doc/failures), so that pair of runs does not isolate the extraction:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run, netlist |
 |---|---|---|---|---|---|
-| pump_slope_pvt (%) | at most 10 | 1.755 | 1.042 | 1.441 | pump bench in the CI run of 0037704, merged extraction |
+| pump_slope_pvt (%) | at most 10 | 1.762 | 1.051 | 1.440 | pump bench in the CI run of e8954b9, merged extraction |
 | pump_slope_pvt (%) | at most 10 | 1.657 | 1.087 | 1.607 | pump bench in the CI run of 3d4eea8, signoff's extraction |
 | pump_slope_pvt (%) | at most 10 | 1.861 | 1.230 | 1.503 | pump bench in the CI run of eb9525a, schematic |
-| pump_slope (%), 20 samples | at most 10 | 1.263 to 2.236 | | | pump bench in the CI run of 0037704, merged extraction |
+| pump_slope (%), 20 samples | at most 10 | 1.250 to 2.249 | | | pump bench in the CI run of e8954b9, merged extraction |
 | pump_slope (%), 20 samples | at most 10 | 1.212 to 2.051 | | | pump bench in the CI run of 3d4eea8, signoff's extraction |
 | pump_slope (%), 20 samples | at most 10 | 1.291 to 2.266 | | | eb9525a, schematic |
-| ref_spur (dBc) | at most -45 | -63.41 | -66.30 | -60.57 | spur bench in the CI run of 0037704, merged extraction |
+| ref_spur (dBc) | at most -45 | -63.42 | -66.31 | -60.57 | spur bench in the CI run of e8954b9, merged extraction |
 | ref_spur (dBc) | at most -45 | -63.28 | -66.51 | -60.57 | spur bench in the CI run of 3d4eea8, signoff's extraction |
 | ref_spur (dBc) | at most -45 | -63.67 | -67.56 | -60.55 | eb9525a, schematic |
-| gating_gain (dB), stretch | at least 6 | 8.03 | 6.87 | 8.48 | spur bench in the CI run of 0037704, merged extraction |
+| gating_gain (dB), stretch | at least 6 | 8.03 | 6.88 | 8.49 | spur bench in the CI run of e8954b9, merged extraction |
 | gating_gain (dB), stretch | at least 6 | 7.92 | 6.82 | 8.37 | spur bench in the CI run of 3d4eea8, signoff's extraction |
 | gating_gain (dB), stretch | at least 6 | 8.22 | 7.78 | 8.27 | eb9525a, schematic |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench in the CI run of 3d4eea8, transistor run, signoff's extraction |
-| lock_correction | 0.5 to 2.0 | 0.987 | 1.011 | 1.019 | loop bench in the CI run of 0037704, merged extraction |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.010 | 1.019 | loop bench in the CI run of e8954b9, merged extraction |
 | lock_correction | 0.5 to 2.0 | 0.986 | 1.008 | 1.008 | loop bench in the CI run of 3d4eea8, signoff's extraction |
 | lock_correction | 0.5 to 2.0 | 0.986 | 0.999 | 1.007 | eb9525a, schematic |
-| model_match (%) | at most 20 | 1.69 | 5.01 | 1.04 | loop bench in the CI run of 0037704 against the model, merged extraction |
+| model_match (%) | at most 20 | 1.55 | 5.15 | 1.07 | loop bench in the CI run of e8954b9 against the model, merged extraction |
 | model_match (%) | at most 20 | 0.89 | 3.72 | 1.44 | loop bench in the CI run of 3d4eea8 against the model, signoff's extraction |
 | model_match (%) | at most 20 | 1.06 | 4.18 | 1.32 | eb9525a, schematic |
-| power (mW) | at most 50 | 21.06 | | | loop bench in the CI run of 0037704, transistor run, merged extraction |
+| power (mW) | at most 50 | 21.06 | | | loop bench in the CI run of e8954b9, transistor run, merged extraction |
 | power (mW) | at most 50 | 21.18 | | | loop bench in the CI run of 3d4eea8, transistor run, signoff's extraction |
 
 Magic's extraction gives the two dummy switches MNDD and MHDU, whose source and drain are one net,
 a junction area equal to that net's Metal1 area (40.6 and 31.9 um2). The merge gives them their
-drawn junctions instead. On the merged extraction cp_slope reads 1.151 % at tt against 0.837 % on
+drawn junctions instead. On the merged extraction of 0037704 cp_slope read 1.151 % at tt against 0.837 % on
 signoff's extraction of the former layout, and the former layout extracted the same way read
 1.150 % (a hand run of the cp bench), so the preset cascode added for the railed stress moved it
 by nothing that shows.
 
-![Layout of cp at commit 0037704, make layout-plot from build/layout/cp.gds, 85.3 x 98.7 um](doc/plots/cp_layout.png)
+![Layout of cp at commit e8954b9, make layout-plot from build/layout/cp.gds, 85.3 x 98.8 um](doc/plots/cp_layout.png)
 
 ## Loop bench
 
@@ -299,6 +303,9 @@ shared, held to the cores named with `taskset`:
 | 6397c3e | 4 | 76 | 246 | SIGNOFF FAIL: the model bench stopped at tt and ss_hot on the extracted pump (fixed in 3d4eea8) |
 | 3d4eea8 | 4 | 79 | 258 | cp SIGNOFF PASS, sikor SIGNOFF OPEN, 4 of 4 faults caught |
 | 0037704 | 4 | 76 | 213 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (5 rows pending), 4 of 4 faults caught |
+| e8954b9 | 8, no taskset | 21.3 | 79.5 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (28 of 33 rows, the 5 others pending), 4 of 4 faults caught |
+
+The run of e8954b9 had the machine's eight cores to itself but for one pytest run of 17 seconds, and `time` gave 78.5 minutes of user and 0.9 of system time. Its startup bench adds four runs of about 3 core-seconds each (`time` of a `signoff sim` of that bench alone gave 13.3 s of user time for the four). The CPU time of the earlier runs was taken beside other runs on a shared machine, and the gap to 213 minutes was not studied.
 
 In the run of 0037704 the build and tests took about 4 minutes, signoff/cp.toml 4 minutes, the
 spec check of signoff/sikor.toml 65 minutes and its faults 5. Each bench's wall time a run there,

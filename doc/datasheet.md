@@ -129,7 +129,7 @@ en low resets everything at any time, including lol.
 
 ## Results
 
-The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit 0037704, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
+The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit e8954b9, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
 
 | Row, figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -141,20 +141,22 @@ The figures below were printed by the whole sign-off run (`bash .ci/run`) of com
 | bias_icp_r1 (%), project row | at most 5 | 1.33 | 2.63 | 3.95 | vco bench, schematic |
 | retime_margin (ps) | at least 80 | 131.7 | 104.6 | 135.9 | divider bench, schematic |
 | retime_margin_temp (ps), project row | at least 80 | 135.6 at -40 C, 117.1 at 125 C | | | divider bench, schematic |
-| pump_slope_pvt (%) | at most 10 | 1.755 | 1.042 | 1.441 | pump bench, extracted pump |
-| pump_slope (%), 20 mismatch samples | at most 10 | 1.263 to 2.236 | | | pump bench, extracted pump |
-| cp_slope (%), drawn pump alone | at most 10 | 1.151 | 0.903 | 0.806 | cp bench (signoff/cp.toml), extracted |
-| ref_spur (dBc) | at most -45 | -63.41 | -66.30 | -60.57 | spur bench, extracted pump |
-| gating_gain (dB), stretch | at least 6 | 8.03 | 6.87 | 8.48 | spur bench, extracted pump |
-| jitter (ps rms, 10 kHz to 50 MHz), estimate | at most 2.0 | 1.714 | 1.463 | 1.798 | model |
+| pump_slope_pvt (%) | at most 10 | 1.762 | 1.051 | 1.440 | pump bench, extracted pump |
+| pump_startup, en to half the UP current (ns) | at most 500 | 149.4 | 213.1 | 108.8 | startup bench, extracted pump |
+| pump_startup_cold, at ss, -40 C, vdd 1.14 V (ns) | at most 500 | 186.8 | | | startup bench, extracted pump |
+| pump_slope (%), 20 mismatch samples | at most 10 | 1.250 to 2.249 | | | pump bench, extracted pump |
+| cp_slope (%), drawn pump alone | at most 10 | 1.154 | 0.911 | 0.887 | cp bench (signoff/cp.toml), extracted |
+| ref_spur (dBc) | at most -45 | -63.42 | -66.31 | -60.57 | spur bench, extracted pump |
+| gating_gain (dB), stretch | at least 6 | 8.03 | 6.88 | 8.49 | spur bench, extracted pump |
+| jitter (ps rms, 10 kHz to 50 MHz), estimate | at most 2.0 | 1.713 | 1.468 | 1.798 | model |
 | bandwidth (MHz) | 1.5 to 2.5 | 1.622 | 2.411 | 1.376, missed | model |
 | peaking (dB) | at most 2.0 | 1.628 | 1.464 | 1.975 | model |
 | temp_ramp, least headroom (mV) | at least 0 | 53.5 | 88.7 | 52.3 | model |
 | relock (us) | at most 8 | 6.74 | 7.27 | 5.21 | model |
-| frac_spur (dBc), stretch | at most -45 | -61.99 | -65.09 | -57.75 | model |
+| frac_spur (dBc), stretch | at most -45 | -62.00 | -65.18 | -57.77 | model |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.987 | 1.011 | 1.019 | loop bench, transistor and settling runs, extracted pump |
-| model_match (%) | at most 20 | 1.69 | 5.01 | 1.04 | loop bench, 0.3 us settling run against the model, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.010 | 1.019 | loop bench, transistor and settling runs, extracted pump |
+| model_match (%) | at most 20 | 1.55 | 5.15 | 1.07 | loop bench, 0.3 us settling run against the model, extracted pump |
 | lock_typ, lock (us) | at most 5 | 3.180 | 2.710 | 1.930 | loop bench to lock outside sign-off, schematic pump (below) |
 | channel (ppm) | at most 10 | 0.220 | 1.196 | 0.969 | loop bench to lock outside sign-off, schematic pump (below) |
 | power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
@@ -177,11 +179,11 @@ The spur bench runs refdiv2, the PFD, the pump and the filter in their locked st
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ref_spur_dbc, offset gated (dBc) | -63.41 | -66.30 | -60.57 |
-| ungated_spur_dbc, steady offset of equal average current (dBc) | -55.38 | -59.42 | -52.09 |
-| gating_gain_db (dB) | 8.03 | 6.87 | 8.48 |
+| ref_spur_dbc, offset gated (dBc) | -63.42 | -66.31 | -60.57 |
+| ungated_spur_dbc, steady offset of equal average current (dBc) | -55.39 | -59.43 | -52.09 |
+| gating_gain_db (dB) | 8.03 | 6.88 | 8.49 |
 
-Every figure is from the spur bench on the extracted pump in the sign-off run of 0037704, which prints all three.
+Every figure is from the spur bench on the extracted pump in the sign-off run of e8954b9, which prints all three.
 
 ### Plots
 
@@ -199,11 +201,11 @@ Phase noise by source at tt, a model estimate from a `signoff sim` run of the mo
 
 ![Layout of the charge pump](plots/cp_layout.png)
 
-The charge pump as drawn by `layout/cp.tcl` and plotted by `make layout-plot` (`layout/plot.py`), from the layout of commit 0037704, which holds the preset cascode MNSPC (drawn layout, no simulation). A release run of signoff/cp.toml on that layout found no DRC violation and an LVS match of 71 devices and 21 ports.
+The charge pump as drawn by `layout/cp.tcl` and plotted by `make layout-plot` (`layout/plot.py`), from the layout of commit e8954b9, which holds the preset cascode MNSPC and the start-up device MPSU (drawn layout, no simulation). The CI run of signoff/cp.toml on that layout found no DRC violation and an LVS match of 72 devices and 21 ports.
 
 ## Area
 
-The charge pump is the one drawn block. Its layout covers 8425 um2 (85.3 x 98.7 um, cp.area_um2 in the sign-off run of 0037704). Every other block is an estimate from its schematic netlist, made by `layout/area_estimate.py` with these rules:
+The charge pump is the one drawn block. Its layout covers 8425 um2 (85.3 x 98.8 um, cp.area_um2 in the sign-off run of e8954b9). Every other block is an estimate from its schematic netlist, made by `layout/area_estimate.py` with these rules:
 
 - a MOS device covers its finger width times the gate lengths plus a 0.5 um contacted diffusion strip beside each finger and one more at the end,
 - an rppd covers w times l plus a 1 um contact head at each end,
@@ -211,14 +213,14 @@ The charge pump is the one drawn block. Its layout covers 8425 um2 (85.3 x 98.7 
 - an npn13G2 covers 40 um2 plus 10 um2 an emitter,
 - the coil is taken as an octagonal spiral of two 10 um turns spaced 2.1 um, sized by the current-sheet expression of Mohan et al. ("Simple Accurate Expressions for Planar Spiral Inductances", IEEE JSSC, 1999) for the 1.6 nH of the coil netlist, which gives 219 um across, and a 50 um keep-out on each side.
 
-For wiring and spacing we multiply the MOS, rppd and HBT area by 3.2, the ratio of the drawn pump (8425 um2) to its own schematic devices by the same rules (2594 um2), because the other blocks would be drawn the same way with a guard ring around every group. MIM arrays pack closer and get 1.2. Estimated wire loads (cparasitic) are not devices and are left out.
+For wiring and spacing we multiply the MOS, rppd and HBT area by 3.2, the ratio of the drawn pump (8425 um2) to its own schematic devices by the same rules (2606 um2), because the other blocks would be drawn the same way with a guard ring around every group. MIM arrays pack closer and get 1.2. Estimated wire loads (cparasitic) are not devices and are left out.
 
 | Block | Copies | Area (um2) | Source |
 |---|---|---|---|
 | lpf | 1 | 122728 | estimate, 102187 um2 of MIM (C1 alone 97200) |
 | coil | 1 | 101876 | estimate, 319 um square with the keep-out |
 | vco | 1 | 25633 | estimate |
-| cp | 1 | 8425 | drawn, 8334 by the estimate's rules |
+| cp | 1 | 8425 | drawn, 8338 by the estimate's rules |
 | bias | 1 | 7158 | estimate |
 | div23_cml | 1 | 3308 | estimate |
 | retime_cml | 1 | 1980 | estimate |
@@ -230,7 +232,7 @@ For wiring and spacing we multiply the MOS, rppd and HBT area by 3.2, the ratio 
 | cml2cmos | 2 | 241 | estimate, both |
 | sum | | 276770 | about 0.28 mm2 |
 
-The sum leaves out the logic, whose area comes from the OpenROAD flow, and the wiring between blocks. The filter's C1 and the coil make up four fifths of it. The table was printed by `make area` (`python3 -m layout.area_estimate --drawn cp=8425`) on the schematic netlists of commit 0037704.
+The sum leaves out the logic, whose area comes from the OpenROAD flow, and the wiring between blocks. The filter's C1 and the coil make up four fifths of it. The table was printed by `make area` (`python3 -m layout.area_estimate --drawn cp=8425`) on the schematic netlists of commit e8954b9.
 
 ## Known limitations
 

@@ -2,17 +2,17 @@
 
 The charge pump cp is drawn by layout/cp.tcl, which Magic runs in batch (`make layout`) to write build/layout/cp.gds. The cell is a stack of rows. Each row holds groups of diffusion strips inside their own guard ring: a ptap ring around the NMOS groups, and an ntap ring in every N-well. Gates are contacted below the diffusion and sources and drains above it, each on a Metal2 track of its net. Nets that leave a row, or that have both a gate and a drain track in one row, are joined by a vertical Metal3 spine.
 
-From the bottom, the rows hold the VBN and VBNC capacitors, the bias mirror in three rows of 0.5/4 um units, the DN stack with the offset sink, the switches and the logic (with the VDD well of the logic PMOS at its right end), the hv switch and UP sources with the cascode wells, and at the top the VBP and VBPC capacitors. MPUP is split in two halves around MPREF, MPM2 and MPM3, and MNDN in two halves around MNOF, MNREF and MNB4. Both arrays have dummies at their ends with gate, source and drain on the rail. The preset cascode MNSPC shares one strip with MNSPHI, and its four fingers alternate between OUT and NPRE.
+From the bottom, the rows hold the VBN and VBNC capacitors, the bias mirror in three rows of 0.5/4 um units, the DN stack with the offset sink, the switches and the logic (with the VDD well of the logic PMOS at its right end), the hv switch and UP sources with the cascode wells, and at the top the VBP and VBPC capacitors. MPUP is split in two halves around MPREF, MPM2 and MPM3, and MNDN in two halves around MNOF, MNREF and MNB4. Both arrays have dummies at their ends with gate, source and drain on the rail. The preset cascode MNSPC shares one strip with MNSPHI, and its four fingers alternate between OUT and NPRE. The start-up device MPSU is one strip in the VCC well of the UP sources, past the right dummy.
 
-The sign-off run (`signoff run signoff/cp.toml --only drc,lvs,pex`) gives:
+The sign-off run (`signoff run signoff/cp.toml --only drc,lvs,pex`) gives, on the layout of e8954b9:
 
 | Check | Result |
 |---|---|
 | drc | no violation (KLayout deck) |
-| lvs | 71 devices and 21 ports match |
+| lvs | 72 devices and 21 ports match |
 | pex | extracted netlist written, no wire resistors (parasitics "c") |
-| cp.area_um2 | 8425 (85.3 x 98.7 um) |
-| cp.wiring_fF | 959 |
+| cp.area_um2 | 8425 (85.3 x 98.8 um) |
+| cp.wiring_fF | 962 |
 
 ## Contacts of abutting ptap rings
 

@@ -223,3 +223,5 @@ The figures are the startup bench's (`signoff sim signoff/sikor.toml startup`, e
 - Layout: MPSU is one island in the VCC well of the UP row, past the right dummy. DRC is clean, LVS matches 72 devices and 21 ports, and the area stays at 8425 um2 (`signoff run signoff/cp.toml --only drc,lvs,pex`).
 
 The rows pump_startup (three corners) and pump_startup_cold (ss_hot process and supply at -40 C) now hold the time to 500 ns.
+
+In the whole CI run of e8954b9 every row that held before held again at its corners. cp_slope read 1.154, 0.911 and 0.887 % (0.806 % at ff_cold before), pump_slope_pvt 1.762, 1.051 and 1.440 %, ref_spur -63.42, -66.31 and -60.57 dBc, and the listed bandwidth miss at ff_cold stayed at 1.376 MHz.
