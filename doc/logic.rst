@@ -173,13 +173,14 @@ A count is the number of divider edges in W ph0 periods, with the divider at the
 ratio and the modulator running, so it is W exactly when the oscillator is on frequency. One count
 is 4.8 MHz at W = 512 and 0.3 MHz at W = 8192. Every window opens and closes on a ph0 edge.
 
-The bias cell is switched by en alone and settles within 1 % in 272 to 472 ns, and the pump's own
-bias brings its UP current to half its final value 109 to 213 ns after en (187 ns at ss, -40 C
-and 1.14 V, row pump_startup), so the first search count waits 500 ns for both, then the 100 ns
-of state 1. In the logic bench the first window opened 626 ns after en. Standby keeps the bias
-on, and neither a standby exit nor a restart waits again. A stby request during the wait is taken
-when the wait ends, and a reference that is lost during it sets search_fail but does not shorten
-it.
+The bias cell is switched by en alone and settles within 1 % in 272 to 472 ns (hand transients of
+its schematic, bias failure notes), and the pump's own bias brings its UP current to half its
+final value 109 to 213 ns after en (187 ns at ss, -40 C and 1.14 V, rows pump_startup and
+pump_startup_cold in the sign-off run of e8954b9, extracted pump), so the first search count
+waits 500 ns for both, then the 100 ns of state 1. In the logic bench the first window opened 626
+ns after en. Standby keeps the bias on, and neither a standby exit nor a restart waits again. A
+stby request during the wait is taken when the wait ends, and a reference that is lost during it
+sets search_fail but does not shorten it.
 
 search_fail is set, and the sequencer stays in state 1 with the PFD held, when the top band counts
 below W or the lowest band counts above W. A successful search clears it.

@@ -95,7 +95,7 @@ Normal mode is entered by raising en with man low. The sequencer runs on the 100
 | offset | off_en rises, the lock detector is frozen for the offset settling time, then lock is found again with the offset rules | 5 us and a lock |
 | locked | lock rises and clk_out starts | |
 
-The durations follow from the RTL's counts and timers at their defaults. From en low the pump's UP current reaches half its final value 109 to 213 ns after en at the three corners and 187 ns at ss, -40 C, vdd 1.14 V (row pump_startup and pump_startup_cold, startup bench, extracted pump). The 5 us offset settling time is a stand-in (OFFSET_SETTLE) until the model's figure replaces it.
+The durations follow from the RTL's counts and timers at their defaults. From en low the pump's UP current reaches half its final value 109 to 213 ns after en at the three corners and 187 ns at ss, -40 C, vdd 1.14 V (rows pump_startup and pump_startup_cold, startup bench in the sign-off run of e8954b9, extracted pump, bias schematic). The 5 us offset settling time is a stand-in (OFFSET_SETTLE) until the model's figure replaces it.
 
 Lock is declared after 64 clean comparisons in a row and a 512-period count within 1 of W. Loss of lock is 4 errors in 16 comparisons or a count outside W +- 1. Once the offset is on, dn still high when up rises is also an error, which a legal divider edge never gives. clk_out stays low until the first lock.
 

@@ -207,7 +207,7 @@ The first cp bench ran each of the 27 width and level pairs in a transient of it
 
 ## No start-up path in the pump's own bias
 
-With the bias cell and the extracted pump started from en low and no initial condition (UP held on, OUT held at 0.60 V, code 8, offset off, presets open), the UP current reached half its final value long after the 500 ns that the enable step gives the bias. The bias cell's own IB_CP was at half its value after 31 to 68 ns in the same runs.
+With the bias cell and the extracted pump started from en low and no initial condition (UP held on, OUT held at 0.60 V, code 8, offset off, presets open), the UP current reached half its final value long after the 500 ns that the enable step gives the bias. In hand decks of the same circuit outside the repository, the bias cell's own IB_CP was at half its value after 31 to 68 ns.
 
 | Condition | tt | ss_hot | ff_cold | ss, -40 C, vdd 1.14 V, vcc 1.425 V |
 |---|---|---|---|---|
@@ -218,8 +218,8 @@ With the bias cell and the extracted pump started from en low and no initial con
 The figures are the startup bench's (`signoff sim signoff/sikor.toml startup`, extracted pump, bias schematic), run on the pump of d9827fd and on the pump with MPSU.
 
 - Cause: VBPC, the cascode bias of MPRC, MPC2 and MPC3, is the diode MPBC fed by MNC4 and MNB4, whose gates VBNC and VBN are made by MPC3 and MPC2 from VBPC. This loop has a zero-current state and had no start-up device. With en low it rests there (VBPC at 1.23 V and VBN at 0.04 V at ss, -40 C, hand operating point of the schematic), and after en rises only leakage moves it, which takes longest with slow and cold silicon. Every other bench starts from an operating point with en high, where the solver lands on the on state, so none of them showed it.
-- Fix: MPSU, a 1u/0.5u PMOS with its body at VCC, from VBPC to VSS with its gate on VBP. In the zero state the DAC pulls VBP to VSS, so MPSU conducts and pulls VBPC down, which starts MPC2 and MPC3. Once the loop is up VBP sits 0.11 to 0.21 V above VBPC and MPSU is off. Schematic hand runs of the same start at code 8 (the three corners, ss at -40 C, ff at 125 C with both supplies) and at code 0 (ss_hot, ff_cold, ss at -40 C, ff at 125 C) gave a kick of 5.5 to 21 uA, and their operating points an off current of 0.04 pA at ss, -40 C up to 0.17 nA at ff, 125 C, against 26 to 55 uA in the reference. With en low VBP sits above VBPC (1.27 against 1.23 V at ss, -40 C), so MPSU is off and the disabled pump draws nothing more.
-- The UP current overshoots to 1.5 to 3.4 times its final value as the loop starts, while VBP comes back from VSS, and is within 1 % of it 300 to 490 ns after en (the same schematic runs, 483 and 486 ns at ss, -40 C). In normal mode the PFD is held then, so no pulse carries it.
+- Fix: MPSU, a 1u/0.5u PMOS with its body at VCC, from VBPC to VSS with its gate on VBP. In the zero state the DAC pulls VBP to VSS, so MPSU conducts and pulls VBPC down, which starts MPC2 and MPC3. Once the loop is up VBP sits 0.11 to 0.21 V above VBPC and MPSU is off. Hand decks outside the repository, copies of the startup deck on the schematic netlist with a 0 V meter in MPSU's drain, run at code 8 (the three corners, ss at -40 C, ff at 125 C with both supplies) and at code 0 (ss_hot, ff_cold, ss at -40 C, ff at 125 C) gave a kick of 5.5 to 21 uA, and their operating points an off current of 0.04 pA at ss, -40 C up to 0.17 nA at ff, 125 C, against 26 to 55 uA in the reference. With en low VBP sits above VBPC (1.27 against 1.23 V at ss, -40 C), so MPSU is off and the disabled pump draws nothing more.
+- The UP current overshoots to 1.5 to 3.4 times its final value as the loop starts, while VBP comes back from VSS, and is within 1 % of it 300 to 490 ns after en (483 and 486 ns at ss, -40 C). These figures were read afterwards from the raw files of the same schematic runs by a hand script outside the repository (bench.spice.read_raw, the last sample more than 1 % from the value at 3 us). In normal mode the PFD is held then, so no pulse carries it.
 - Layout: MPSU is one island in the VCC well of the UP row, past the right dummy. DRC is clean, LVS matches 72 devices and 21 ports, and the area stays at 8425 um2 (`signoff run signoff/cp.toml --only drc,lvs,pex`).
 
 The rows pump_startup (three corners) and pump_startup_cold (ss_hot process and supply at -40 C) now hold the time to 500 ns.
