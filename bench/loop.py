@@ -28,9 +28,8 @@ TRIM = 8
 PHASE_ERROR = 1.0e-9                # divider edge this much later than the operating point
 SETTLE_FOR = 3.5e-6                 # whole-deck settling run (make loop-whole)
 SETTLE_LEAST = 2.0e-6               # settling run after the first compared edge, at least
-SETTLE_MOST = 6.0e-6                # and at most, a microsecond past the lock limit
-SETTLE_MARGIN = 2.0e-6              # past the model's lock and channel window; a run has locked 1.3 us after it
-SETTLE_SHORT = 0.3e-6               # in CI, which has no time for lock (make loop-lock)
+SETTLE_MOST = 7.0e-6                # and at most, a microsecond past the lock limit and channel window
+SETTLE_MARGIN = 3.0e-6              # past the model's lock and channel window; a run has locked 2.34 us after it
 TRANSISTOR_PERIODS = 10
 WHOLE_STEPS_PER_CYCLE = 40          # whole deck, oscillator cycles
 SETTLE_STEP = 100e-12               # settling deck, largest step
@@ -597,10 +596,8 @@ def main():
 
     # TEN PERIODS ON TRANSISTORS AND THE SETTLING RUN
     # The two runs share only the held pass, so they run side by side.
-    full = os.environ.get("SIKOR_LOOP_FULL") == "1"
-    settle_for = settling_length(inputs) if full else SETTLE_SHORT
-    print(f"settling run {settle_for * 1e6:.2f} us" + ("" if full else ", so lock and channel are not measured"),
-          file=sys.stderr)
+    settle_for = settling_length(inputs)
+    print(f"settling run {settle_for * 1e6:.2f} us", file=sys.stderr)
     port = port_geometry(environment, environment["folder"] / "port", inputs.port_r_ohm, inputs.port_c_f)
     standin = standin_parameters(inputs.tuning_v, inputs.tuning_hz, inputs.vctrl_v, port,
                                  held["divider_delay"], 0.0)
