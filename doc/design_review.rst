@@ -73,9 +73,9 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
        pulse longer than the reset delay is an error. The loop bench takes lock time from the phase
        error, not from the flag.
      - Logic bench: open loop 0.4 % off and a standing 3 ns error must not lock. Row lock_typ.
-     - covered by the logic bench (open loop 0.4 % off and a standing 3 ns error); lock_typ from
-       the phase error runs outside CI only (make loop-lock); open for the strobe at fast MOS
-       with slow passives (signoff/pending, strobe-window)
+     - covered by the logic bench (open loop 0.4 % off and a standing 3 ns error) and row
+       lock_typ from the phase error; open for the strobe at fast MOS with slow passives
+       (signoff/pending, strobe-window)
    * - R7
      - In standby the divider stops while ph0 runs, so up latches high, lol sets in every standby
        and the stale up dumps about 10 pC at exit.
@@ -109,9 +109,8 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - One run from the bench's own settled vctrl and codes with the offset on and a 1 ns phase
        error gives lock, channel, power and the step response. A 200 ns run is timed first.
      - Row lock_typ. Wall times in the README.
-     - partly covered: the two-run scheme gives lock_count, lock_correction, model_match and power
-       in CI; lock_typ, lock and channel need the settling run to lock, which CI has no time for
-       (make loop-lock outside CI, ci-time); run times in the README
+     - covered: the two-run scheme gives every loop row in CI, the settling run to lock at each
+       corner; run times in the README
    * - S1
      - The frequency rows were read at the ends of the control window while the search counts at
        vmid. At ff_cold a lowest band reaching 2.392 GHz at 0.30 V gives about 2.422 GHz at vmid, so
@@ -155,14 +154,14 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
        modulator's accumulated phase. No lock time when the error has not moved by half the preset or
        when the final mean delay is more than 0.15 ns from the predicted operating point.
      - tests/test_lock.py (standing 1 ns error, 25 ppm drift, known settle); rows lock_typ and lock.
-     - covered; CI runs no settling to lock, so these rows are open there (see D20)
+     - covered
    * - D2
      - The channel error was taken over the last 1 us whatever the lock time.
      - serious
      - It is the slope of the phase error from lock to the end, and a run with less than 1 us after
        lock has no lock time.
      - tests/test_lock.py; row channel.
-     - covered; CI runs no settling to lock, so these rows are open there (see D20)
+     - covered
    * - D3
      - The README quoted loop figures computed after the CI run from its waveforms.
      - serious
@@ -284,9 +283,7 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - moderate
      - Only a phase node in divider periods and divider edges; a 200 ns run was timed first (README).
      - Wall times in the README.
-     - covered; the run still costs about 9 core-minutes a simulated microsecond, about 36 to lock
-       and the channel window, so CI stops it after 0.3 us and make loop-lock runs it to lock
-       (ci-time, lock_typ, lock, channel)
+     - covered; the settling runs to lock at three corners take about 45 CPU-minutes of CI
    * - D21
      - The calibration's secant over vmid -+ 0.15 V misses the local gain by up to 15 %.
      - moderate
@@ -300,7 +297,7 @@ the part itself does not exist yet. Every open or not built entry stands in ``si
      - Each ratio is paired with the period it set; the final mean raw delay must lie within 0.15 ns
        of the operating point from the pump's measured transfer curve.
      - tests/test_lock.py (pairing one period off fails); rows lock_typ and lock.
-     - covered; CI runs no settling to lock, so these rows are open there (see D20)
+     - covered
    * - D23
      - Sampled at 3.25 ns or later, a dn pulse from an early divider edge has already ended.
      - moderate

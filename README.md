@@ -31,10 +31,9 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 ## Results
 
 The charge pump is drawn, and every bench that holds it simulates its extracted netlist
-(extracted pump below); the other blocks are schematics. Every figure except lock_typ, lock and
-channel was printed by the whole `bash .ci/run` of commit e8954b9 (Run time), which runs each row
-at its own corners and the 20 pump samples. lock_typ, lock and channel come from the hand runs in
-Loop to lock, made before the pump was drawn, because CI stops the settling run before lock.
+(extracted pump below); the other blocks are schematics. Every figure was printed by the whole
+`bash .ci/run` of commit b793f65 (Run time), which runs each row at its own corners and the 20
+pump samples.
 Limits are the specification's; the model's figures are estimates from measured block figures,
 as the note Phase-domain model says. doc/datasheet.md gives the same results for an integrator.
 The range of the 20 pump samples is the least and greatest of their rows in that run's
@@ -63,12 +62,12 @@ build/signoff/sikor/spec/values.csv, read afterwards.
 | temp_ramp (mV) | at least 0 | 53.5 | 88.7 | 52.3 | model |
 | relock (us) | at most 8 | 6.74 | 7.27 | 5.21 | model |
 | frac_spur (dBc), stretch | at most -45 | -62.00 | -65.18 | -57.77 | model |
-| lock_typ (us) | at most 5 | not measured in CI (pending); 3.180 in a 4.97 us run outside CI | | | loop bench, settling run, schematic pump |
-| lock (us) | at most 5 | as lock_typ | not measured in CI; 2.710 outside CI | not measured in CI; 1.930 outside CI | loop bench, settling run, schematic pump |
+| lock_typ (us) | at most 5 | 2.110 | | | loop bench, settling run, extracted pump |
+| lock (us) | at most 5 | 2.110 | 2.640 | 1.960 | loop bench, settling run, extracted pump |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
 | lock_correction | 0.5 to 2.0 | 0.986 | 1.010 | 1.019 | loop bench, transistor and settling runs, extracted pump |
-| channel (ppm) | at most 10 | not measured in CI; 0.220 outside CI | not measured in CI; 1.196 outside CI | not measured in CI; 0.969 outside CI | loop bench, settling run, schematic pump |
-| model_match (%) | at most 20 | 1.55 | 5.15 | 1.07 | loop bench against the model, 0.3 us settling run, extracted pump |
+| channel (ppm) | at most 10 | 0.735 | 0.359 | 0.428 | loop bench, settling run, extracted pump |
+| model_match (%) | at most 20 | 5.00 | 2.53 | 2.43 | loop bench against the model, settling run to lock, extracted pump |
 | power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
@@ -179,14 +178,9 @@ transistor loop runs at about 3 s of CPU time a simulated ns, so two runs share 
 The two runs share only the held pass, so they run side by side after it.
 
 The settling run's length follows the model's lock time at the corner, plus the 1 us channel
-window and 2 us, because earlier runs locked up to about 1.3 us after the model's lock (the note
-Loop bench failures). It costs about 9 core-minutes a simulated microsecond after the release,
-36 to 50 a corner to lock. The rest of CI's sign-off already takes more than the 150
-core-minutes that a two-core CI machine can hold in its 120 minutes (Run time), so in CI the
-settling run stops after 0.3 us at every corner. There it serves
-lock_count, lock_correction and model_match, while lock_typ, lock and channel stay on the pending
-list. `make loop-lock` runs the settling run to lock at the three corners outside CI (Loop to
-lock, below).
+window and 3 us, because a run at ff_cold locked 2.34 us after the model's lock (the note Loop
+bench failures), and it runs to lock at every corner in CI. The loop bench at the three corners
+took 56.4 CPU-minutes with the former 2 us margin (Run time).
 
 - lock_us is the last time that the divider edge's delay after its reference edge, less the
   modulator's accumulated phase and averaged over each comparison period, leaves +-10 ps of its
@@ -217,7 +211,7 @@ failure is on the pending list (`signoff/pending`). Python packages are listed i
 | run the loop at typical | `signoff sim signoff/sikor.toml loop --corner tt` |
 | run one block bench | `signoff sim signoff/sikor.toml vco --corner tt` |
 | run the logic bench | `make -s logic-bench` |
-| loop at the three corners to lock, outside CI | `make loop-lock` |
+| loop bench at the three corners, as CI runs it | `make loop-lock` |
 | whole transistor loop settling at tt, outside CI | `make loop-whole` |
 | block benches at the crossing corners, outside CI | `make crossings` |
 | divider counts at the top of each corner's tuning, outside CI | `make divider-range` |
@@ -233,30 +227,28 @@ pump is also drawn in Magic by `layout/cp.tcl`.
 
 ## Loop to lock
 
-`make loop-lock` runs the loop bench with the settling run to lock at tt, ss_hot and ff_cold,
-outside CI. These are hand runs of the schematic on this machine, with the code of commit eb9525a
-at tt and ff_cold and of the working tree between commits 1705cc1 and 7a28a90 at ss_hot (the
-same settling run, before the two runs went side by side), each started as
-`SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner CORNER -j 1`. The model's lock
-time sets each run's length.
+The loop bench runs the settling run to lock at every corner in CI, and `make loop-lock` runs the
+same bench at the three corners by hand. These figures were printed by the loop bench in the
+whole CI run of commit b793f65 (extracted pump, the rest schematic, behavioural oscillator and
+divider in the settling run). The model's lock time sets each run's length.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| model_lock_us (model) | 1.970 | 2.680 | 1.710 |
-| settling run (us) | 4.97 | 5.68 | 4.71 |
-| lock_us | 3.180 | 2.710 | 1.930 |
-| freq_error_ppm | 0.220 | 1.196 | 0.969 |
-| step_error_pct | 4.12 | 2.53 | 2.24 |
+| model_lock_us (model) | 1.980 | 2.650 | 1.710 |
+| settling run (us) | 5.98 | 6.65 | 5.71 |
+| lock_us | 2.110 | 2.640 | 1.960 |
+| freq_error_ppm | 0.735 | 0.359 | 0.428 |
+| step_error_pct | 5.00 | 2.53 | 2.43 |
 | count_errors | 0 | 0 | 0 |
-| correction_ratio | 0.986 | 0.999 | 1.007 |
-| power_mw | 21.17 | 21.10 | 22.79 |
+| correction_ratio | 0.986 | 1.010 | 1.019 |
+| power_mw | 21.06 | 20.98 | 22.42 |
 | band, after the search | 8 | 11 | 3 |
-| wall time (min) | 44.8 | 61.9 | 45.2 |
+| loop_wall_min, wall time with the rest of CI beside it | 18.7 | 18.0 | 19.1 |
 
-At tt the error comes within 10 ps of its final mean near 2 us, as in the run of commit 1776cc3
-that read 2.160 us, but leaves that band again briefly up to 3.17 us, so this run reads 3.180 us
-(the band crossings worked out afterwards from this run's settle/loop.raw with
-`bench.loop.phase_record` in a hand script).
+lock_us is not repeatable to better than about 2 us. A `signoff sim` of the loop bench at ff_cold
+with the same code, whose decks differed from CI's only in their file paths, read 4.040 us and
+0.573 ppm in a run of the same 5.71 us, and a run with the former 2 us margin on e8954b9 read
+2.830 us at tt (lock-time-spread on the pending list, note Loop bench failures).
 
 ## Divider across the tuning
 
@@ -281,7 +273,7 @@ each names its run in its title. The layout plot is in Drawn charge pump.
 
 ![Tuning of the 16 bands at tt, from a signoff sim run of the vco bench named in its title (schematic)](doc/plots/tuning_tt.png)
 
-![Lock transient of the settling run at tt: transistor core with behavioural oscillator and divider, the loop bench to lock (SIKOR_LOOP_FULL=1, as make loop-lock runs it) at commit 1776cc3, locked at 2.16 us](doc/plots/lock_tt.png)
+![Lock transient of the settling run at tt: transistor core with behavioural oscillator and divider, the loop bench to lock (SIKOR_LOOP_FULL=1, a switch since removed) at commit 1776cc3, locked at 2.16 us](doc/plots/lock_tt.png)
 
 ![Phase noise by source at tt, model estimate from a signoff sim run of the model bench at commit 1776cc3, before the pump was drawn, titled hand run because that run set no run name](doc/plots/phase_noise_tt.png)
 
@@ -304,8 +296,9 @@ shared, held to the cores named with `taskset`:
 | 3d4eea8 | 4 | 79 | 258 | cp SIGNOFF PASS, sikor SIGNOFF OPEN, 4 of 4 faults caught |
 | 0037704 | 4 | 76 | 213 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (5 rows pending), 4 of 4 faults caught |
 | e8954b9 | 8, no taskset | 21.3 | 79.5 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (28 of 33 rows, the 5 others pending), 4 of 4 faults caught |
+| b793f65 | 8, no taskset | 26.8 | 124.7 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (31 of 33 rows, bandwidth and logic_power pending), 4 of 4 faults caught; settling run to lock at every corner |
 
-The run of e8954b9 had the machine's eight cores to itself but for one pytest run of 17 seconds, and `time` gave 78.5 minutes of user and 0.9 of system time. Its startup bench adds four runs of about 3 core-seconds each (`time` of a `signoff sim` of that bench alone gave 13.3 s of user time for the four). The CPU time of the earlier runs was taken beside other runs on a shared machine, and the gap to 213 minutes was not studied.
+The runs of e8954b9 and b793f65 had the machine's eight cores to themselves but for one pytest run of 17 seconds beside the first, and `time` gave 78.5 and 123.4 minutes of user time and 0.9 and 1.3 of system time. b793f65 differs from e8954b9 in the settling run to lock at every corner, which added 45 CPU-minutes. Its startup bench adds four runs of about 3 core-seconds each (`time` of a `signoff sim` of that bench alone gave 13.3 s of user time for the four). The CPU time of the earlier runs was taken beside other runs on a shared machine, and the gap to 213 minutes was not studied.
 
 In the run of 0037704 the build and tests took about 4 minutes, signoff/cp.toml 4 minutes, the
 spec check of signoff/sikor.toml 65 minutes and its faults 5. Each bench's wall time a run there,
@@ -334,11 +327,13 @@ The drawn pump had raised the CPU time from 173 to 258 minutes, most of it in th
 because signoff's extraction keeps every finger as a device. With the fingers merged
 (Drawn charge pump) the pump bench runs as fast as on the schematic, and the loop, spur, model and
 cp benches gain too. The flow bench then adds about 40 minutes of one core, most of it detailed
-route. At 213 CPU-minutes the run is still far above the 150 core-minutes that a two-core CI
-machine allows in its 120 minutes, and the settling run to lock would add 15 to 20 core-minutes a
-corner, so it stays outside CI (ci-time on the pending list, doc/failures/ci.md).
+route. The 213 CPU-minutes of 0037704 and the per-bench times above were taken beside other runs,
+and the per-bench times are wall times. Measured with `time` on an otherwise idle machine, the
+whole run of b793f65, with the settling run to lock at every corner, takes 124.7 CPU-minutes,
+inside the 150 core-minutes that a two-core CI machine allows in its 120 minutes (note CI
+failures, CI time measured in CPU time).
 
-Outside CI, the runs in Loop to lock took 45 to 62 minutes of wall time a corner, the crossing
+Outside CI, the former hand runs to lock of eb9525a took 45 to 62 minutes of wall time a corner, the crossing
 corners 37 core-minutes (`make crossings`, note Crossing corners), and `make divider-range` about
 8 core-minutes. The whole transistor loop at tt (`make loop-whole`, a 3.5 us run of the whole
 transistor deck) had used 3 hours 20 minutes of CPU on one core without finishing when it was

@@ -129,7 +129,7 @@ en low resets everything at any time, including lol.
 
 ## Results
 
-The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit e8954b9, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
+The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit b793f65, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
 
 | Row, figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -156,9 +156,9 @@ The figures below were printed by the whole sign-off run (`bash .ci/run`) of com
 | frac_spur (dBc), stretch | at most -45 | -62.00 | -65.18 | -57.77 | model |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
 | lock_correction | 0.5 to 2.0 | 0.986 | 1.010 | 1.019 | loop bench, transistor and settling runs, extracted pump |
-| model_match (%) | at most 20 | 1.55 | 5.15 | 1.07 | loop bench, 0.3 us settling run against the model, extracted pump |
-| lock_typ, lock (us) | at most 5 | 3.180 | 2.710 | 1.930 | loop bench to lock outside sign-off, schematic pump (below) |
-| channel (ppm) | at most 10 | 0.220 | 1.196 | 0.969 | loop bench to lock outside sign-off, schematic pump (below) |
+| model_match (%) | at most 20 | 5.00 | 2.53 | 2.43 | loop bench, settling run to lock against the model, extracted pump |
+| lock_typ, lock (us) | at most 5 | 2.110 | 2.640 | 1.960 | loop bench, settling run, extracted pump (below) |
+| channel (ppm) | at most 10 | 0.735 | 0.359 | 0.428 | loop bench, settling run, extracted pump |
 | power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
 | out_swing (% of VDD) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
@@ -171,7 +171,7 @@ The figures below were printed by the whole sign-off run (`bash .ci/run`) of com
 
 The range of the 20 pump samples is the least and greatest of their rows in that run's build/signoff/sikor/spec/values.csv, read afterwards. The bandwidth at ff_cold is taken at the hot end of the temperature ramp after a calibration at -40 C, and it misses because the calibration picks too low a pump current there (Known limitations). The logic power misses by 0.26 mW, most of it on the clock pins of its 342 flip-flops.
 
-The sign-off run stops the loop's settling run after 0.3 us, so it prints no lock time or channel error. Those rows come from hand runs of the loop bench to lock (`SIKOR_LOOP_FULL=1 signoff sim signoff/sikor.toml loop --corner CORNER -j 1`, as `make loop-lock` runs it) with the schematic pump, before the pump was drawn: at tt and ff_cold on commit eb9525a, at ss_hot on the working tree between commits 1705cc1 and 7a28a90. The same runs read 21.17, 21.10 and 22.79 mW in their transistor runs, before the bias cell's rework.
+The lock time is the last time the phase error leaves +-10 ps of its final mean, and it is not repeatable to better than about 2 us: a `signoff sim` of the loop bench at ff_cold with the same code, whose decks differed from the sign-off run's only in their file paths, read 4.040 us against 1.960 us. Every such run so far has locked within the 5 us limit.
 
 ### Gated against ungated offset
 
@@ -193,7 +193,7 @@ Tuning of the 16 bands at tt, from a `signoff sim` run of the vco bench at commi
 
 ![Lock transient of the settling run at tt](plots/lock_tt.png)
 
-Settling run at tt from the loop bench to lock (`SIKOR_LOOP_FULL=1`, as `make loop-lock` runs it) at commit 1776cc3, with the schematic pump and the behavioural oscillator and divider. This run locked at 2.16 us. The later run of eb9525a in the table above reads 3.180 us because its error leaves the +-10 ps band briefly up to 3.17 us.
+Settling run at tt from the loop bench to lock (`SIKOR_LOOP_FULL=1`, a switch since removed) at commit 1776cc3, with the schematic pump and the behavioural oscillator and divider. This run locked at 2.16 us, against 2.110 us in the sign-off run of b793f65 in the table above.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
@@ -242,4 +242,4 @@ These items are open on the project's pending list (`signoff/pending`), and the 
 - With the loop railed at VCC, the shared cascode MNSPC keeps the preset switches within 1.32 V at every sign-off corner (1.18 to 1.24 V) and at fast MOS, 125 C and low supply (1.28 V), but at fast MOS, 125 C and 1.26 V it reaches 1.39 V (extracted pump).
 - The lock strobe lies inside its window at the three sign-off corners, but its RC delay follows the passives while the window follows the PFD, so at fast MOS with slow passives it comes at about 3.48 ns, where a standing 3 ns late error could lock. Holding such an error takes about 59 uA of outside current, so only a broken loop can do it.
 - The bias cell draws 417 to 485 uA at the sign-off corners, but up to 561 uA with fast MOS at 125 C, over its 0.5 mA budget.
-- CI stops the loop's settling run after 0.3 us, so lock time and channel error are measured outside sign-off.
+- The lock time moves by about 2 us between runs that differ only in file paths (Results).

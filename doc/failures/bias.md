@@ -150,6 +150,6 @@ The other benches that hold the bias cell met their rows at tt with the change (
 | divider | retime_margin 131.7 ps, retime_margin_temp 117.1 ps (125 C) |
 | spur | ref_spur -63.41 dBc, gating_gain 8.03 dB |
 | model | jitter 1.714 ps, bandwidth 1.622 MHz, peaking 1.628 dB, temp_ramp 53.5 mV, relock 6.74 us, frac_spur -61.99 dBc |
-| loop | lock_count 0, lock_correction 0.987, model_match 1.78 %, power 21.06 mW (0.3 us settling run, so no lock_us or freq_error_ppm, as in CI) |
+| loop | lock_count 0, lock_correction 0.987, model_match 1.78 %, power 21.06 mW (0.3 us settling run, so no lock_us or freq_error_ppm, as in CI at the time) |
 
 The row is met at tt from -40 to 125 C and at ss_hot and ff_cold. Not run: every bench at ss_hot and ff_cold (VBVAR moved by 10 to 14 mV there, and IB_VCO fell at ss when cold), the 20 pump samples, and the crossing run.

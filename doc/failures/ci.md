@@ -26,3 +26,10 @@ The same change set adds the flow bench, whose detailed route alone takes about 
 That is over 200 core-minutes before the settling run to lock (15 to 20 more a corner), and none of these runs can shrink further without moving its figures (pump bench cost note, Settling run too costly for CI at three corners). The item stays open as out of reach, with the CI run's own figures in the README.
 
 The whole `bash .ci/run` of commit 0037704 on a fresh clone with an empty HOME, held to four cores, then took 76 minutes of wall time and 213 minutes of CPU time, against 79 and 258 for commit 3d4eea8. A pump bench run took 1.7 minutes there against 3.6, a loop bench run 20.7 against 26.1, and the flow bench 41.1 minutes of one core (README, Run time).
+
+## CI time measured in CPU time
+
+The CI time item above, the pump bench's share and the settling run's exclusion rested on figures from ngspice's "Total analysis time", from run folders' file times and from runs held to four cores beside other runs. Those are wall times, or CPU times inflated by a shared machine.
+
+- Cause: cost was read as wall time on a busy machine, two to three times its CPU time.
+- Fix: whole runs timed with `time` (user plus sys) on a fresh clone with an empty HOME and eight otherwise idle cores. e8954b9, with the 0.3 us settling run, took 79.5 CPU-minutes and 21.3 minutes of wall time. b793f65, which runs the settling run to lock at every corner, took 124.7 CPU-minutes and 26.8 minutes of wall time, inside the 150 core-minutes of a two-core machine's 120 minutes. The items ci-time and pump-bench-cost are closed, and lock_typ, lock and channel are measured in CI.

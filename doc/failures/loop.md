@@ -113,11 +113,28 @@ At ss_hot the held pass ran on band 11, which the vco bench's search chose at vm
 - Cause: the whole deck ran below the vco bench (previous section), and at ss_hot band 11 holds the channel at 0.69 V with 83 MHz/V, so the whole deck would have needed more than the 0.9 V end of the control window.
 - Fix: when the preset falls off the band, the bench measures the blocks again with the band search aimed at the channel plus that offset, and runs the held pass again. With the whole deck integrated by the trapezoidal rule, ss_hot keeps band 11 at a whole-deck preset of 0.722 V and the search is not repeated. The repeat stays for a band that ends within a few MHz of the channel.
 
-## Lock rows in CI (attempt 3 of 3)
+## Lock rows in CI (attempt 3 of 3, closed by measuring CPU time)
 
 lock_typ, lock and channel need the settling run to go on past lock and through the 1 us channel window, about 4 to 6 us a corner. Attempt 1 was the whole transistor run above, and attempt 2 the two-run scheme with the behavioural oscillator and divider, which locked at every corner outside CI (README, Loop to lock) but costs too much for CI (Settling run too costly for CI at three corners). As attempt 3 the benches now simulate the drawn pump with its parallel fingers merged (layout failures, Merged extraction for the benches), which halved the pump bench.
 
 In a loop bench run at tt with the merged pump (`signoff sim signoff/sikor.toml loop --corner tt -j 1`, run folder outside the repository, before this session's bias, retiming and refdiv2 changes were complete), the settling deck's log gave 117 s of "Total analysis time" for its 389 ns of transient (the stop time of its tran line), about 0.30 s a simulated ns, and the whole transistor deck's log 556 s for 192 ns. The ratio and the core-minutes below were worked out by hand from those lines. Lock and its window at the three corners would therefore add about 4.2, 3.6 and 3.0 us of settling, about 20, 18 and 15 core-minutes, on top of the CI run that already exceeds the 150 core-minutes of the budget (README, Run time). We see no further cut in the settling deck that keeps its edges (tolerances in attempt 2 moved them by 14 to 30 ps), so the three rows stay pending, with their figures from `make loop-lock` outside CI.
+
+## Lock rows in CI, measured in CPU time
+
+The core-minutes in the attempt above came from ngspice's "Total analysis time" and from run folders' file times, which are wall time on a machine shared with other runs. Measured with `time` (user plus sys), the whole `bash .ci/run` of commit e8954b9 on eight cores took 79.5 CPU-minutes with the 0.3 us settling run, and the loop bench with the settling run to lock at the three corners (`signoff sim signoff/sikor.toml loop --corner tt,ss_hot,ff_cold -j 3` with the former SIKOR_LOOP_FULL=1, on e8954b9) took 56.4 CPU-minutes and 15.9 minutes of wall time, against about 23 CPU-minutes for the three short loop runs. The settling run to lock therefore fits in CI, and the bench now always runs it.
+
+## Settling run short of its channel window at ff_cold
+
+In that run tt locked at 2.830 us and ss_hot at 3.340 us, but ff_cold printed no lock time: its error settled 0.66 us before the end of its 4.71 us run, short of the 1 us channel window.
+
+- Cause: at ff_cold the loop locked about 2.34 us after the model's 1.71 us, where the earlier runs had locked at most 1.3 us after it, and the run was the model's lock, the window and 2 us.
+- Fix: the margin is 3 us and the longest run 7 us (the 5 us limit, the window and a microsecond). A `signoff sim` of the loop bench at ff_cold with the change locked at 4.04 us with a channel error of 0.573 ppm in a 5.71 us run, and took 23.0 CPU-minutes (user 22.6, sys 0.2) and 18.8 minutes of wall time.
+
+The whole CI run of b793f65 then locked at 2.110, 2.640 and 1.960 us at tt, ss_hot and ff_cold, with 0.735, 0.359 and 0.428 ppm, in runs of 5.98, 6.65 and 5.71 us.
+
+## Lock time not repeatable
+
+The ff_cold run of the CI of b793f65 read 1.960 us and the `signoff sim` above, with the same code and a run of the same 5.71 us, read 4.040 us. Their settling decks differ only in file paths (compared with diff), yet the operating point lists its nodes in another order and the two transients took 163317 and 163357 points, which suggests that ngspice ordered its equations differently; that cause was not confirmed. The phase error of the 571 compared edges differs between the two runs by up to 8 to 11 ps in each microsecond (worked out afterwards from both runs' settle/loop.raw with `bench.loop.phase_record` in a hand script), as large as the +-10 ps band, so its last exit moves by 2 us (Settling run locked later than the model). Both meet the 5 us limit. The item stays open as lock-time-spread: a lock criterion that about 10 ps of numerical noise cannot move by microseconds, such as a band scaled to the run's own scatter, is not built. No attempt has been made yet.
 
 ## Divider delay wrapped at ss_hot (open)
 
