@@ -490,9 +490,8 @@ def settling_run(environment, standin, band, vctrl, delay, first, operating, edg
 def settling_length(inputs):
     """Length of the settling run: the model's lock time, the channel window and a margin.
 
-    The run costs about 9 core-minutes a simulated microsecond after the release at tt, so it
-    is no longer than the lock that the model predicts at this corner needs, within SETTLE_LEAST
-    and SETTLE_MOST.
+    The run's CPU time grows with its length, so it is no longer than the lock that the model
+    predicts at this corner needs, within SETTLE_LEAST and SETTLE_MOST.
     """
     import model
 

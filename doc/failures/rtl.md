@@ -157,7 +157,7 @@ The model bench takes the bandwidth on the loop bench's channel alone (2.4333 GH
 
 Over every channel of those runs the parabola's codes give 1.51 to 1.99 MHz at tt, 1.36 to 2.00 MHz at ss_hot and 1.57 to 1.93 MHz at ff_cold. On the loop bench's channel the ramp with band and trim fixed then moves the bandwidth by -9 % at tt, +30 % at ss_hot and -22 % at ff_cold, and on the far channels it was not run. The row bandwidth (1.5 to 2.5 MHz) is therefore missed on far channels at ss_hot at the corner's temperature, and at tt and ff_cold if the far channels lose as much over the ramp as the loop bench's channel, while the loop bench's channel alone shows only ff_cold below 1.5 MHz.
 
-The model bench should take more channels, at least the furthest crossing on either side of vmid at each corner. Finding them needs every band at vmid (about 12 more oscillator points), and each channel needs its band at the four control voltages and the gain pair at the corner and at both ramp ends (about 18 points). At 5.6 s a point that is about 4.5 core-minutes a corner for two channels, with the pump and filter of the loop bench's channel reused, against 4.8 core-minutes for the whole bench at tt with one run at a time (doc/failures/model.md). With the CI time over its budget (row ci-time), a cheaper form takes the two channels at the corner's temperature only, for about 2.3 core-minutes a corner, and misses their ramp. Neither was built. The item stays open.
+The model bench should take more channels, at least the furthest crossing on either side of vmid at each corner. Finding them needs every band at vmid (about 12 more oscillator points), and each channel needs its band at the four control voltages and the gain pair at the corner and at both ramp ends (about 18 points). At 5.6 s a point that is about 4.5 core-minutes a corner for two channels, with the pump and filter of the loop bench's channel reused, against 4.8 core-minutes for the whole bench at tt with one run at a time (doc/failures/model.md). With the CI time over its budget (row ci-time), a cheaper form takes the two channels at the corner's temperature only, for about 2.3 core-minutes a corner, and misses their ramp. Neither was built. The item stays open. The CI time no longer stands against the full form, because the whole CI run of b793f65 took 124.7 CPU-minutes (CI failures, CI time measured in CPU time).
 
 ## Lock on a standing late error (attempt 1 of 3)
 
