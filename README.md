@@ -32,7 +32,7 @@ Delta-Sigma Fractional-N PLLs" (T.-H. Lin, C.-L. Ti, Y.-H. Liu, IEEE TCAS-I, 200
 
 The charge pump is drawn, and every bench that holds it simulates its extracted netlist
 (extracted pump below); the other blocks are schematics. Every figure was printed by the whole
-`bash .ci/run` of commit b793f65 (Run time), which runs each row at its own corners and the 20
+`bash .ci/run` of commit fced870 (Run time), which runs each row at its own corners and the 20
 pump samples.
 Limits are the specification's; the model's figures are estimates from measured block figures,
 as the note Phase-domain model says. doc/datasheet.md gives the same results for an integrator.
@@ -62,12 +62,12 @@ build/signoff/sikor/spec/values.csv, read afterwards.
 | temp_ramp (mV) | at least 0 | 53.5 | 88.7 | 52.3 | model |
 | relock (us) | at most 8 | 6.74 | 7.27 | 5.21 | model |
 | frac_spur (dBc), stretch | at most -45 | -62.00 | -65.18 | -57.77 | model |
-| lock_typ (us) | at most 5 | 2.110 | | | loop bench, settling run, extracted pump |
-| lock (us) | at most 5 | 2.110 | 2.640 | 1.960 | loop bench, settling run, extracted pump |
+| lock_typ (us) | at most 5 | 1.990 | | | loop bench, settling run, extracted pump |
+| lock (us) | at most 5 | 1.990 | 2.640 | 4.070 | loop bench, settling run, extracted pump |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.986 | 1.010 | 1.019 | loop bench, transistor and settling runs, extracted pump |
-| channel (ppm) | at most 10 | 0.735 | 0.359 | 0.428 | loop bench, settling run, extracted pump |
-| model_match (%) | at most 20 | 5.00 | 2.53 | 2.43 | loop bench against the model, settling run to lock, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.009 | 1.019 | loop bench, transistor and settling runs, extracted pump |
+| channel (ppm) | at most 10 | 0.563 | 0.038 | 2.780 | loop bench, settling run, extracted pump |
+| model_match (%) | at most 20 | 5.81 | 2.57 | 2.55 | loop bench against the model, settling run to lock, extracted pump |
 | power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
 | out_swing (%) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
@@ -229,26 +229,29 @@ pump is also drawn in Magic by `layout/cp.tcl`.
 
 The loop bench runs the settling run to lock at every corner in CI, and `make loop-lock` runs the
 same bench at the three corners by hand. These figures were printed by the loop bench in the
-whole CI run of commit b793f65 (extracted pump, the rest schematic, behavioural oscillator and
-divider in the settling run). The model's lock time sets each run's length.
+whole CI runs of commits b793f65 and fced870, which differ only in a docstring (extracted pump,
+the rest schematic, behavioural oscillator and divider in the settling run). The model's lock time sets each run's length.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | model_lock_us (model) | 1.980 | 2.650 | 1.710 |
 | settling run (us) | 5.98 | 6.65 | 5.71 |
-| lock_us | 2.110 | 2.640 | 1.960 |
-| freq_error_ppm | 0.735 | 0.359 | 0.428 |
-| step_error_pct | 5.00 | 2.53 | 2.43 |
+| lock_us, fced870 | 1.990 | 2.640 | 4.070 |
+| lock_us, b793f65 | 2.110 | 2.640 | 1.960 |
+| freq_error_ppm, fced870 | 0.563 | 0.038 | 2.780 |
+| freq_error_ppm, b793f65 | 0.735 | 0.359 | 0.428 |
+| step_error_pct, fced870 | 5.81 | 2.57 | 2.55 |
+| step_error_pct, b793f65 | 5.00 | 2.53 | 2.43 |
 | count_errors | 0 | 0 | 0 |
-| correction_ratio | 0.986 | 1.010 | 1.019 |
+| correction_ratio, fced870 | 0.986 | 1.009 | 1.019 |
 | power_mw | 21.06 | 20.98 | 22.42 |
 | band, after the search | 8 | 11 | 3 |
-| loop_wall_min, wall time with the rest of CI beside it | 18.7 | 18.0 | 19.1 |
+| loop_wall_min of b793f65, wall time with the rest of CI beside it | 18.7 | 18.0 | 19.1 |
 
-lock_us is not repeatable to better than about 2 us. A `signoff sim` of the loop bench at ff_cold
-with the same code, whose decks differed from CI's only in their file paths, read 4.040 us and
-0.573 ppm in a run of the same 5.71 us, and a run with the former 2 us margin on e8954b9 read
-2.830 us at tt (lock-time-spread on the pending list, note Loop bench failures).
+The settling run is not repeatable: the two CI runs, in the same folder with the same decks,
+read 1.960 and 4.070 us at ff_cold, and a `signoff sim` of the same code there read 4.040 us. The
+rows that do not use the settling run are equal in the two CI runs (lock-time-spread on the
+pending list, note Loop bench failures).
 
 ## Divider across the tuning
 
@@ -297,6 +300,7 @@ shared, held to the cores named with `taskset`:
 | 0037704 | 4 | 76 | 213 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (5 rows pending), 4 of 4 faults caught |
 | e8954b9 | 8, no taskset | 21.3 | 79.5 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (28 of 33 rows, the 5 others pending), 4 of 4 faults caught |
 | b793f65 | 8, no taskset | 26.8 | 124.7 | cp SIGNOFF PASS, sikor SIGNOFF OPEN (31 of 33 rows, bandwidth and logic_power pending), 4 of 4 faults caught; settling run to lock at every corner |
+| fced870 | 8, no taskset | 28.2 | 131.6 | as b793f65 |
 
 The runs of e8954b9 and b793f65 had the machine's eight cores to themselves but for one pytest run of 17 seconds beside the first, and `time` gave 78.5 and 123.4 minutes of user time and 0.9 and 1.3 of system time. b793f65 differs from e8954b9 in the settling run to lock at every corner, which added 45 CPU-minutes. Its startup bench adds four runs of about 3 core-seconds each (`time` of a `signoff sim` of that bench alone gave 13.3 s of user time for the four). The CPU time of the earlier runs was taken beside other runs on a shared machine, and the gap to 213 minutes was not studied.
 
@@ -329,7 +333,7 @@ because signoff's extraction keeps every finger as a device. With the fingers me
 cp benches gain too. The flow bench then adds about 40 minutes of one core, most of it detailed
 route. The 213 CPU-minutes of 0037704 and the per-bench times above were taken beside other runs,
 and the per-bench times are wall times. Measured with `time` on an otherwise idle machine, the
-whole run of b793f65, with the settling run to lock at every corner, takes 124.7 CPU-minutes,
+whole runs of b793f65 and fced870, with the settling run to lock at every corner, take 124.7 and 131.6 CPU-minutes,
 inside the 150 core-minutes that a two-core CI machine allows in its 120 minutes (note CI
 failures, CI time measured in CPU time).
 

@@ -129,7 +129,7 @@ en low resets everything at any time, including lol.
 
 ## Results
 
-The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit b793f65, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
+The figures below were printed by the whole sign-off run (`bash .ci/run`) of commit fced870, in which every bench that contains the charge pump simulates its extracted layout and every other block is a schematic. Exceptions name their run. Limits are the specification's. Model figures are estimates from the phase-domain model, fed by that corner's block benches with the extracted pump.
 
 | Row, figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -155,10 +155,10 @@ The figures below were printed by the whole sign-off run (`bash .ci/run`) of com
 | relock (us) | at most 8 | 6.74 | 7.27 | 5.21 | model |
 | frac_spur (dBc), stretch | at most -45 | -62.00 | -65.18 | -57.77 | model |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run, extracted pump |
-| lock_correction | 0.5 to 2.0 | 0.986 | 1.010 | 1.019 | loop bench, transistor and settling runs, extracted pump |
-| model_match (%) | at most 20 | 5.00 | 2.53 | 2.43 | loop bench, settling run to lock against the model, extracted pump |
-| lock_typ, lock (us) | at most 5 | 2.110 | 2.640 | 1.960 | loop bench, settling run, extracted pump (below) |
-| channel (ppm) | at most 10 | 0.735 | 0.359 | 0.428 | loop bench, settling run, extracted pump |
+| lock_correction | 0.5 to 2.0 | 0.986 | 1.009 | 1.019 | loop bench, transistor and settling runs, extracted pump |
+| model_match (%) | at most 20 | 5.81 | 2.57 | 2.55 | loop bench, settling run to lock against the model, extracted pump |
+| lock_typ, lock (us) | at most 5 | 1.990 | 2.640 | 4.070 | loop bench, settling run, extracted pump (below) |
+| channel (ppm) | at most 10 | 0.563 | 0.038 | 2.780 | loop bench, settling run, extracted pump |
 | power (mW) | at most 50 | 21.06 | | | loop bench, transistor run, extracted pump |
 | out_swing (% of VDD) | at least 90 | 99.66 | 100.42 | 99.93 | outbuf bench, schematic |
 | out_duty (%) | 45 to 55 | 49.52 | 50.21 | 49.17 | outbuf bench, schematic |
@@ -171,7 +171,7 @@ The figures below were printed by the whole sign-off run (`bash .ci/run`) of com
 
 The range of the 20 pump samples is the least and greatest of their rows in that run's build/signoff/sikor/spec/values.csv, read afterwards. The bandwidth at ff_cold is taken at the hot end of the temperature ramp after a calibration at -40 C, and it misses because the calibration picks too low a pump current there (Known limitations). The logic power misses by 0.26 mW, most of it on the clock pins of its 342 flip-flops.
 
-The lock time is the last time the phase error leaves +-10 ps of its final mean, and it is not repeatable to better than about 2 us: a `signoff sim` of the loop bench at ff_cold with the same code, whose decks differed from the sign-off run's only in their file paths, read 4.040 us against 1.960 us. Every such run so far has locked within the 5 us limit.
+The lock time is the last time the phase error leaves +-10 ps of its final mean, and it is not repeatable to better than about 2 us: the sign-off run of b793f65, with the same decks in the same folder, read 1.960 us and 0.428 ppm at ff_cold against 4.070 us and 2.780 ppm here. Every such run so far has locked within the 5 us limit.
 
 ### Gated against ungated offset
 
@@ -193,7 +193,7 @@ Tuning of the 16 bands at tt, from a `signoff sim` run of the vco bench at commi
 
 ![Lock transient of the settling run at tt](plots/lock_tt.png)
 
-Settling run at tt from the loop bench to lock (`SIKOR_LOOP_FULL=1`, a switch since removed) at commit 1776cc3, with the schematic pump and the behavioural oscillator and divider. This run locked at 2.16 us, against 2.110 us in the sign-off run of b793f65 in the table above.
+Settling run at tt from the loop bench to lock (`SIKOR_LOOP_FULL=1`, a switch since removed) at commit 1776cc3, with the schematic pump and the behavioural oscillator and divider. This run locked at 2.16 us, against 1.990 us in the sign-off run of fced870 in the table above.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
@@ -242,4 +242,4 @@ These items are open on the project's pending list (`signoff/pending`), and the 
 - With the loop railed at VCC, the shared cascode MNSPC keeps the preset switches within 1.32 V at every sign-off corner (1.18 to 1.24 V) and at fast MOS, 125 C and low supply (1.28 V), but at fast MOS, 125 C and 1.26 V it reaches 1.39 V (extracted pump).
 - The lock strobe lies inside its window at the three sign-off corners, but its RC delay follows the passives while the window follows the PFD, so at fast MOS with slow passives it comes at about 3.48 ns, where a standing 3 ns late error could lock. Holding such an error takes about 59 uA of outside current, so only a broken loop can do it.
 - The bias cell draws 417 to 485 uA at the sign-off corners, but up to 561 uA with fast MOS at 125 C, over its 0.5 mA budget.
-- The lock time moves by about 2 us between runs that differ only in file paths (Results).
+- The lock time moves by about 2 us between runs of the same decks (Results).

@@ -32,4 +32,4 @@ The whole `bash .ci/run` of commit 0037704 on a fresh clone with an empty HOME, 
 The CI time item above, the pump bench's share and the settling run's exclusion rested on figures from ngspice's "Total analysis time", from run folders' file times and from runs held to four cores beside other runs. Those are wall times, or CPU times inflated by a shared machine.
 
 - Cause: cost was read as wall time on a busy machine, two to three times its CPU time.
-- Fix: whole runs timed with `time` (user plus sys) on a fresh clone with an empty HOME and eight otherwise idle cores. e8954b9, with the 0.3 us settling run, took 79.5 CPU-minutes and 21.3 minutes of wall time. b793f65, which runs the settling run to lock at every corner, took 124.7 CPU-minutes and 26.8 minutes of wall time, inside the 150 core-minutes of a two-core machine's 120 minutes. The items ci-time and pump-bench-cost are closed, and lock_typ, lock and channel are measured in CI.
+- Fix: whole runs timed with `time` (user plus sys) on a fresh clone with an empty HOME and eight otherwise idle cores. e8954b9, with the 0.3 us settling run, took 79.5 CPU-minutes and 21.3 minutes of wall time. b793f65 and fced870, which run the settling run to lock at every corner, took 124.7 and 131.6 CPU-minutes and 26.8 and 28.2 minutes of wall time, inside the 150 core-minutes of a two-core machine's 120 minutes. The items ci-time and pump-bench-cost are closed, and lock_typ, lock and channel are measured in CI.

@@ -134,7 +134,11 @@ The whole CI run of b793f65 then locked at 2.110, 2.640 and 1.960 us at tt, ss_h
 
 ## Lock time not repeatable
 
-The ff_cold run of the CI of b793f65 read 1.960 us and the `signoff sim` above, with the same code and a run of the same 5.71 us, read 4.040 us. Their settling decks differ only in file paths (compared with diff), yet the operating point lists its nodes in another order and the two transients took 163317 and 163357 points, which suggests that ngspice ordered its equations differently; that cause was not confirmed. The phase error of the 571 compared edges differs between the two runs by up to 8 to 11 ps in each microsecond (worked out afterwards from both runs' settle/loop.raw with `bench.loop.phase_record` in a hand script), as large as the +-10 ps band, so its last exit moves by 2 us (Settling run locked later than the model). Both meet the 5 us limit. The item stays open as lock-time-spread: a lock criterion that about 10 ps of numerical noise cannot move by microseconds, such as a band scaled to the run's own scatter, is not built. No attempt has been made yet.
+Three runs of the same ff_cold settling deck read three lock times: 1.960 us in the whole CI run of b793f65, 4.040 us in the `signoff sim` above, and 4.070 us in the whole CI run of fced870, which differs from b793f65 only in a docstring and ran in the same folder. Their channel errors were 0.428, 0.573 and 2.780 ppm. The decks are equal but for file paths (compared with diff), and the CI runs of b793f65 and fced870 both took 163317 points against 163357 for the `signoff sim`. Every row that does not use the settling run is equal in the two CI runs.
+
+- The phase error of the 571 compared edges differs between the `signoff sim` and the first CI run by up to 8 to 11 ps in each microsecond (worked out afterwards from both runs' settle/loop.raw with `bench.loop.phase_record` in a hand script). That is as large as the +-10 ps band, so the band's last exit moves by 2 us (Settling run locked later than the model). `bench.loop.settling_figures` on the raw files of the `signoff sim` and of the fced870 run gives back their printed lock times, so the spread is in the transients and not in the measurement.
+- Cause: not found. The settling transient with the logic through d_cosim does not repeat from run to run, and file paths alone do not explain it.
+- Every run so far meets the 5 us and 10 ppm limits. The item stays open as lock-time-spread. A lock criterion that about 10 ps of run-to-run difference cannot move by microseconds is not built, and neither is a search for the source of the difference. No attempt has been made yet.
 
 ## Divider delay wrapped at ss_hot (open)
 
